@@ -1,0 +1,81 @@
+// Host side of the channel testbench: the logic under test plus the sequence a user would drive.
+`timescale 1ns / 1ps
+
+module channel_host #(
+    parameter int RESET_HOLD = 100
+) (
+    input  logic       clk,
+    input  logic       q,
+    output logic       cal,
+    output logic       rst_int,
+    output logic [4:0] trim,
+    output logic       ready,
+    output logic [7:0] count,
+    output logic [1:0] cell_select,
+    output logic       strobe
+);
+
+  logic       rst_n;
+  logic       start;
+  logic [7:0] hold;
+  logic [2:0] phase;
+  logic [2:0] reads;
+  logic       ready_seen;
+
+  caber_control control (
+      .clk,
+      .rst_n,
+      .start,
+      .trim_load(1'b0),
+      .trim_in  (5'd0),
+      .q,
+      .count,
+      .trim,
+      .ready,
+      .cal,
+      .rst_int
+  );
+
+  initial begin
+    hold        = '0;
+    rst_n       = 1'b0;
+    start       = 1'b0;
+    cell_select = 2'd0;
+    strobe      = 1'b0;
+    phase       = '0;
+    reads       = '0;
+    ready_seen  = 1'b0;
+  end
+
+  // Reset is held after power-up. Each time ready rises the count is strobed, and
+  // the next cell (P 200k, AP 260k, P 100k, AP 130k) is selected and started.
+  always @(posedge clk) begin
+    if (!rst_n) begin
+      hold <= hold + 8'd1;
+      if (hold == RESET_HOLD[7:0]) rst_n <= 1'b1;
+    end else begin
+      start      <= 1'b0;
+      ready_seen <= ready;
+      case (phase)
+        3'd0: if (ready && !ready_seen) phase <= 3'd1;
+        3'd1: phase <= 3'd2;
+        3'd2: begin
+          strobe <= 1'b1;
+          reads  <= reads + 3'd1;
+          phase  <= 3'd3;
+        end
+        3'd3: begin
+          strobe <= 1'b0;
+          if (reads > 3'd1 && reads < 3'd5) cell_select <= cell_select + 2'd1;
+          phase <= 3'd4;
+        end
+        3'd4: begin
+          start <= reads < 3'd5;
+          phase <= 3'd0;
+        end
+        default: phase <= 3'd0;
+      endcase
+    end
+  end
+
+endmodule

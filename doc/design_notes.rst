@@ -1,0 +1,107 @@
+Design notes
+============
+
+Each entry is a failure met while the blocks were designed, with its cause and the fix
+that the design now carries. Figures are from block benches on the schematic at the
+corner named.
+
+Bias
+----
+
+PMOS unit 6 % under the NMOS unit
+   The core PMOS diode sat at 0.66 V source-drain while the blocks' unit sources sit at
+   0.25 V. vbp now comes from its own cascoded unit source, fed by a vbn/vbnc sink, with
+   its gate taken from the cascode drain.
+
+vcm from 0.43 to 0.57 of vdd over the corners
+   A plain divider and follower carries the follower's Vgs, which moves with process and
+   temperature. The divider now stands on two matched lvt diodes with the tap at 0.625,
+   which gives 0.480 to 0.502 of vdd.
+
+bias_startup read 9.9 us at ff_hot
+   The trapezoidal rule made the probe current ring by 6 % from point to point, so it
+   never stayed within 2 %. The deck uses Gear integration.
+
+Operating point failed at ss_cold
+   The ss model of nfet_01v8 at W = 0.42 um and L = 20 um stops with "Pclm is not
+   positive". The trim unit devices are 0.5 um wide, which every corner accepts.
+
+A zero-current state between the cascode replicas
+   Cascoding one replica's feed with the other's gate let both stay off. The vbnc replica
+   is fed by an uncascoded unit source from the core.
+
+Feedback
+--------
+
+Ispan fell to 0.64 of nominal at ss_cold while Iu fell to 0.81
+   A minimum-width reference source (W = 0.42 um, L = 4 um) moved 20 % off its corner. It
+   is now W = 1.95 um, L = 16 um with a cascode, which tracks the unit within 3 %.
+
+Copy ratios a few percent off
+   PMOS copies of other widths do not carry the same current per micrometre. The I2 and
+   Ispan/10 copy widths were set by simulation (2.26 um and 0.98 um).
+
+First integrator
+----------------
+
+Tail and replica currents 6 % off
+   The pfet_01v8_lvt model uses another width bin at W = 4 um than at W of 6.8 um or more.
+   Tail and replica feed both sit in the wider bin.
+
+gm1 12 % short and gain 68 dB
+   The fold-node impedance was too low against the cascode's 1/gm. The fold nodes were
+   lowered to 0.3 V and the cascodes made W = 4 um, L = 2 um.
+
+Compression 1.7 %
+   A 0.2 uA signal on 0.3 uA cascode branches moved the fold nodes. With 0.5 uA branches
+   and L = 2 um mirror cascodes it is 0.38 % at tt.
+
+Phase margin 27 degrees with a wide degenerated pair
+   A W = 140 um pair loaded the fold nodes. The pair is back to W = 34 um, L = 7 um.
+
+Minimum lvt reset switch left v1 125 mV off after 80 ns at ss_cold
+   The switch is NMOS W = 2 um and PMOS W = 4 um.
+
+Noise analysis returned no data
+   A ``save`` list set before ``.noise`` left out the noise vectors. The bench runs
+   ``.noise`` before it sets ``save``.
+
+Second integrator
+-----------------
+
+Gain 63 dB at first
+   The W = 6 um, L = 1 um PMOS cascodes had an intrinsic gain near 55 and the folding
+   sources only 3 Mohm. One-unit sources and longer cascodes (PMOS L = 3 um) bring it to
+   75.9 dB at tt.
+
+Phase margin 58 degrees at ff_hot
+   A W = 24 um, L = 4 um cascode gate loaded the fold node. L = 3 um gives 65 degrees.
+
+The comparator cut fu2 from 3.4 to 2.9 MHz
+   Its first stage puts about 0.09 pF on v2. int2's own MIM is 0.415 pF, so v2 carries
+   about 0.5 pF in all.
+
+int2_ac servo gave a wrong gain
+   Its E source was referenced to vcm and disturbed it. It is referenced to ground.
+
+Comparator
+----------
+
+Hysteresis 0.68 mV
+   The SR latch loaded the two StrongARM outputs differently with its state, about 10 mV
+   at the latch input. Equal inverters between them bring it to 0.01 to 0.04 mV.
+
+Preamplifier offset sigma 4.6 mV
+   A small lvt pair with lvt PMOS loads. A 48 um\ :sup:`2` pair and two resistor-loaded
+   stages take the load mismatch out.
+
+Single stage too slow
+   450 um resistors reached only 17 to 26 MHz because of their own capacitance. Two
+   100 kohm stages reach 50 MHz at tt.
+
+Channel
+-------
+
+Channel runs took 77 s of CPU per simulated microsecond
+   The kit's ``reltol=1e-4`` option, set for every simulation, cost a third of the time.
+   With the default tolerance a microsecond takes about 50 s.

@@ -1,0 +1,195 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it. They worked
+cases by hand and ran no simulation. Each finding is listed with its failing case, its
+severity, the fix that the design carries and the test or run that covers it. "Exists"
+says whether that test is in the project now. A second reading of the plan found the
+cases SR-1 to SR-4, which follow the first table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - DR-1
+     - With 5 mV of comparator hysteresis the loop falls into runs of about eight equal
+       decisions at 10 mV, and one sense can be 2 to 4 counts off.
+     - serious
+     - fu1 and fu2 at 3.3 MHz (v2 step 2.2 mV), hysteresis at most 0.2 mV and
+       decision-dependent kickback at most 0.1 mV at v2, preamplifier gain 20 or more.
+     - ``comparator`` bench with the project's rows ``comparator_hysteresis`` and
+       ``comparator_kickback`` at every corner.
+     - yes
+   * - DR-2
+     - Dumped feedback current into vcm steps vcm by 4 to 13 mV with q, and the loop
+       coefficient rises as high as 5.2.
+     - serious
+     - Separate vdump node with its own follower, vcm decoupled by MIM.
+     - ``channel`` prints ``vcm_ripple_mv``, held by the row ``vcm_ripple``.
+     - yes
+   * - DR-3
+     - The static model lacked the pair's compression and int1's offset, so the
+       transistors at the model's code could read 71.
+     - serious
+     - The model takes int1's large-signal current from a DC sweep (-3 to 23 mV) at each
+       corner, Ispan = Iu (36 + code), transistors sense the model's code and both
+       neighbours, compression at most 1 %.
+     - ``model`` bench (ref_count, model_agreement, transfer_fit) and ``int1_dc``.
+     - yes
+   * - DR-4
+     - With 15.7 uS of gm1 and short sinks, int1's thermal noise alone is 86 uV.
+     - serious
+     - gm1 = 20.7 uS, cascode branches near 0.3 uA, fold node near 0.45 V, long
+       degenerated sinks and mirror.
+     - ``int1_ac`` prints ``noise_uv`` with each device's share, row ``int1_noise``.
+     - yes
+   * - DR-5
+     - A 17-sense channel run at three corners and five samples took 223 CPU-minutes.
+     - serious
+     - The channel bench senses 10 times, the model bench 8, faults aim at short benches.
+     - CI wall time and the CPU time of one sense, in the README.
+     - yes
+   * - DR-6
+     - Trimmed at 0 C and sensed at 70 C, the reference reads 61 and the small-bank gap
+       falls to 4.7.
+     - serious
+     - Background tracking in caber_control, and the datasheet states the hold range of
+       a code.
+     - A recorded run that trims at 0 C and senses at 70 C, and a tracking case in the
+       logic bench.
+     - no
+   * - DR-7
+     - After power-up v1 sits at a rail and a standard gate to vcm barely conducts at
+       ss_cold, so the first search sense misreads.
+     - serious
+     - rst_int is held during reset and while idle, lvt reset switches.
+     - ``reset_recovery`` bench, row ``reset_recovery`` at every corner.
+     - yes
+   * - DR-8
+     - A divider and an NMOS follower give vcm = a vdd - Vgs, which moves about 0.1 V
+       over the corners.
+     - minor
+     - vcm budgeted at 0.45 to 0.55 of vdd, headroom computed at the lowest vcm.
+     - ``bias_startup`` prints ``vcm_ratio``, row ``vcm_range``.
+     - yes
+   * - DR-9
+     - An inductor from v1 to bl put v1 near ground in the AC bench, so the cascodes
+       were in triode.
+     - minor
+     - The servo holds v1 at vcm, q is static, the offset leaves out the pedestal.
+     - ``int1_ac`` prints its operating point.
+     - yes
+   * - DR-10
+     - With 20 mV of comparator offset the loop still settles at edge 50.
+     - minor
+     - Offset at most 5 mV at 3 sigma.
+     - ``comparator`` bench over mismatch samples.
+     - no (mismatch row not yet written)
+   * - DR-11
+     - The gap budget left out trim rounding.
+     - minor
+     - The budget takes the reference landing at 72 and keeps 5.5 counts.
+     - Rows ``sep_small`` and ``sep_small_mc``.
+     - yes
+   * - DR-12
+     - Weak-inversion trim units of 8.5 nA need 47 um\ :sup:`2` each for a 3 % step at
+       3 sigma.
+     - minor
+     - Strong inversion, long L, 40 um\ :sup:`2` or more, separate instances.
+     - ``feedback_dc`` prints the smallest and largest step, rows ``trim_monotonic`` and
+       ``trim_step``.
+     - yes (nominal only, mismatch samples not yet run)
+   * - DR-13
+     - The bare pair's tanh leaves 0.57 to 0.91 count of INL.
+     - minor
+     - int1 compression at most 1 %.
+     - The model's ``inl`` row.
+     - no (full model not built)
+   * - DR-14
+     - An offset of -2 mV puts 0 mV at count 0.9 after the one-point trim.
+     - minor
+     - int1 offset at most 1.5 mV at 3 sigma.
+     - Row ``int1_offset`` over 30 samples.
+     - yes
+   * - DR-15
+     - The search could start before the bias settles.
+     - minor
+     - rst_n is held low 5 us after vdd is valid, and the channel bench starts from the
+       operating point.
+     - ``bias_startup`` and a recorded power-up run.
+     - partly (no power-up run recorded)
+   * - DR-16
+     - The logic sampled q on the edge that starts the next decision.
+     - minor
+     - q is captured on the falling edge.
+     - Logic bench and the flow's slack.
+     - no (logic bench and flow not built)
+   * - DR-17
+     - Configurations of kind analog need locked limits of their own names.
+     - minor
+     - Those limits are locked together with the layout work.
+     - The lock check.
+     - no (no layout yet)
+   * - DR-18
+     - Extracted channel runs may pass the 30-minute run limit.
+     - minor
+     - Time a sense on the extracted netlist and set the bench's minutes.
+     - CI's run.
+     - no (no layout yet)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - SR-1
+     - While idle the integrator resets tie v1 and v2 to vcm, but the feedback still runs
+       from q. With q held high by offset about 574 nA flows into vcm, which its follower
+       cannot sink, and vcm drifts tens of millivolts by the first sense.
+     - serious
+     - The reset switches tie v1 and v2 to vdump, whose follower absorbs the feedback
+       current in any case. vcm carries gates only.
+     - ``channel`` holds the integrators in reset for 1 us before the search and prints
+       ``vcm_ripple_mv``. A sense after 20 us of idle with either offset sign is not run
+       yet.
+     - partly
+   * - SR-2
+     - A code restored with trim_load, or kept over a long idle, is stale when the
+       temperature has moved, and tracking steps one code per 1024 senses.
+     - serious
+     - After trim_load the logic senses the reference once and runs the search when the
+       count is outside 72 to 76. Tracking by elapsed cycles is still to be built.
+     - Logic bench restore cases (not built yet).
+     - no
+   * - SR-3
+     - A background tracking sense leaves ready and count with two readings.
+     - minor
+     - Tracking senses are to run inside an accepted start's busy period, before the
+       user's sense, with ready low, and only user senses write count.
+     - Logic bench tracking case (not built yet).
+     - no
+   * - SR-4
+     - The separation and transfer rows are judged only on schematics, so layout coupling
+       from q to v1 would not be seen.
+     - serious
+     - The channel and model benches take the extracted netlist of every drawn block once
+       layout exists. Until then the rows stand as schematic figures.
+     - Pending rows with the item ``/schematic`` once layout exists.
+     - no (no layout yet)

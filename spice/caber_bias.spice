@@ -1,0 +1,116 @@
+* caber_bias: constant-gm reference, cascode gates, vcm and vdump
+
+.subckt caber_bias vdd vss vbp vbpc vbn vbnc vcm vdump
+
+* beta multiplier core
+* unit pfet_01v8_lvt W=4 L=4, long L against supply pull
+XP1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XP2 core pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* W/L 24 keeps 1 uA in weak inversion, K = 4 by four repeated units
+XN1 core core vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+XN2A pgate core degeneration vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+XN2B pgate core degeneration vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+XN2C pgate core degeneration vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+XN2D pgate core degeneration vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* about 48 kohm sets n*UT*ln(4)/R to 1 uA at tt
+XR1 degeneration vss vss sky130_fd_pr__res_high_po w=0.35 l=49
+* wire load estimate
+CCORE core vss 5f
+
+* start-up
+* While the core is off, vbnc is at ground and XS1 pulls start high, so XS3 pushes current from pgate into core.
+* Once vbn is up, XS2 outvotes XS1 and start sits at vss. XS1 is starved by vbnc to a few nA.
+* minimum width, long L, weak pull-up
+XS1 start vbnc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* unit sink, strong against XS1
+XS2 start vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* minimum size, only has to kick the core
+XS3 pgate start core vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* wire load estimate
+CSTART start vss 2f
+
+* vbn through a cascoded unit sink
+* The sink's gate is taken from the cascode drain, so its drain sits where every block's unit sink sits.
+* unit source from the core
+XP3 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* unit cascode
+XN3C vbn vbnc vbn_cascode vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* unit sink
+XN3 vbn_cascode vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* vbnc replica
+* The replica cascode stands on 250 kohm, so the sink drains sit at a PTAT 0.25 V that tracks the resistor corner.
+* unit source from the core, left uncascoded to avoid a second zero-current state through vbpc
+XP4 vbnc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* unit cascode, diode connected
+XN4 vbnc vbnc vbnc_source vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* two 125 kohm segments
+XR2A vbnc_source vbnc_middle vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR2B vbnc_middle vss vss sky130_fd_pr__res_high_po w=0.35 l=125
+
+* vbpc replica
+* two 125 kohm segments
+XR3A vdd vbpc_middle vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR3B vbpc_middle vbpc_source vss sky130_fd_pr__res_high_po w=0.35 l=125
+* unit cascode, diode connected, body at vdd like the block cascodes
+XP5 vbpc vbpc vbpc_source vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* cascoded unit sink
+XN5C vbpc vbnc vbpc_cascode vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN5 vbpc_cascode vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* vbp through a cascoded unit source
+* The source's gate is taken from the cascode drain, so its drain sits 0.25 V under vdd like every block's unit source.
+* unit source
+XP6 vbp_cascode vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* unit cascode
+XP6C vbp vbpc vbp_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* cascoded unit sink sets exactly the vbn current
+XN6C vbp vbnc vbp_sink vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN6 vbp_sink vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* divider
+* The divider stands on two diodes matched to the followers, so a shift of the follower Vgs is largely taken back.
+* 6 and 10 segments of 125 um put the tap at 0.625 between vdd and the diode stack
+XR4A vdd top1 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR4B top1 top2 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR4C top2 top3 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR4D top3 top4 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR4E top4 top5 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR4F top5 tap vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR5A tap bottom1 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR5B bottom1 bottom2 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR5C bottom2 bottom3 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR5D bottom3 bottom4 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR5E bottom4 bottom5 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR5F bottom5 bottom6 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR5G bottom6 bottom7 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR5H bottom7 bottom8 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR5I bottom8 bottom9 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR5J bottom9 stack vss sky130_fd_pr__res_high_po w=0.35 l=125
+* half a follower unit at the divider's 0.4 uA, the followers' current density
+XD2 stack stack diode vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD1 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* wire load estimate
+CTAP tap vss 5f
+
+* vcm follower
+* lvt, W/L 2 near weak inversion keeps Vgs low for the 1.62 V corner
+XF1 vdd tap vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* unit sink
+XF1S vcm vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 4 pF holds vcm against comparator kickback
+XC1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
+
+* vdump follower
+* Three follower units on three unit sinks match vcm when nothing is dumped, and the 3 uA leaves room
+* to sink the dumped feedback and reset currents. vdump rises about 10 mV at 0.6 uA dumped.
+XF2A vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XF2B vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XF2C vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XF2SA vdump vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XF2SB vdump vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XF2SC vdump vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 1 pF smooths the steps of dumped current
+XC2 vdump vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+
+.ends caber_bias

@@ -1,0 +1,89 @@
+* caber_comparator: preamplifier, StrongARM latch and SR latch, q high when v2 < vcm
+
+.subckt caber_comparator vdd vss clk v2 vcm q qb vbn
+
+* clock buffer, small, drives the latch tail and four precharge gates
+XMck1n clkb clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMck1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XMck2n clki clkb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMck2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* first stage tail, four units, current for bandwidth
+XMpt1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* first stage input pair, 48 um2 each for offset, lvt for headroom at the lowest vcm
+XMpa1 av v2 tail1 vss sky130_fd_pr__nfet_01v8_lvt W=12 L=4 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMpa2 ac vcm tail1 vss sky130_fd_pr__nfet_01v8_lvt W=12 L=4 as=3.48 ad=3.48 ps=24.58 pd=24.58
+
+* first stage loads, 100 kohm
+* Resistor loads add no threshold mismatch, and I*R over n*UT holds the gain near 5 because the bias current goes as UT/R.
+XRa1 vdd av vss sky130_fd_pr__res_high_po w=0.35 l=107
+XRa2 vdd ac vss sky130_fd_pr__res_high_po w=0.35 l=107
+
+* second stage tail, four units, current for bandwidth
+XMpt2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* second stage input pair, small for bandwidth, its offset divided by the first stage gain
+XMpb1 pc av tail2 vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMpb2 pv ac tail2 vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* second stage loads, 100 kohm, outputs near vdd for a fast latch
+XRb1 vdd pc vss sky130_fd_pr__res_high_po w=0.35 l=107
+XRb2 vdd pv vss sky130_fd_pr__res_high_po w=0.35 l=107
+
+* StrongARM tail and input pair, small, the preamplifier gain covers most of their offset
+XMlt ltail clki vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMli1 dv pv ltail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMli2 dc pc ltail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* cross-coupled pair, minimum for speed
+XMln1 lv lc dv vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMln2 lc lv dc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMlp1 lv lc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMlp2 lc lv vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* precharge of outputs and inner nodes, minimum
+XMr1 lv clki vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMr2 lc clki vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMr3 dv clki vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMr4 dc clki vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* latch output inverters, minimum
+* Keep these between the StrongARM and the SR latch. The SR latch loads its two inputs differently in each state,
+* and driven directly it gave the StrongARM about 10 mV of hysteresis (0.4 mV at v2).
+XMo1n sv lv vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMo1p sv lv vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XMo2n sc lc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMo2p sc lc vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* SR latch, NOR pair, minimum size
+XMs1n sqb sv vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMs2n sqb sq vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMs1p s1 sv vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XMs2p sqb sq s1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XMs3n sq sc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMs4n sq sqb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMs3p s2 sc vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XMs4p sq sqb s2 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* output drivers, second inverter twice the first for the switches and the logic input
+XMq1n qi sq vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMq1p qi sq vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XMq2n q qi vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XMq2p q qi vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+XMqb1n qbi sqb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMqb1p qbi sqb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XMqb2n qb qbi vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XMqb2p qb qbi vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+
+* wire loads, estimates
+Cav av vss 2f
+Cac ac vss 2f
+Cpv pv vss 2f
+Cpc pc vss 2f
+Cdv dv vss 1f
+Cdc dc vss 1f
+Clv lv vss 1f
+Clc lc vss 1f
+
+.ends caber_comparator

@@ -1,0 +1,137 @@
+* caber_feedback: trimmed Ispan, Ispan/10 and I2 with q steering
+
+* trim unit, five long devices in series
+* W 0.5 a unit, because the ss models fail at W 0.42 L 20 (Pclm negative)
+* 50 um2 of gate a unit at W/L 1/200 keeps 12 nA in strong inversion for monotonic steps
+* A bit of n units is one device of n fingers, each finger a unit. Its mismatch draw scales
+* with its whole area, as n separate units would, and the channel simulates 35 devices here
+* instead of 385.
+.subckt caber_feedback_unit drain gate vss units=1
+XM1 drain gate a vss sky130_fd_pr__nfet_01v8 W={0.5*units} L=20 nf={units} as={0.145*units} ad={0.145*units} ps={1.58*units} pd={1.58*units}
+XM2 a gate b vss sky130_fd_pr__nfet_01v8 W={0.5*units} L=20 nf={units} as={0.145*units} ad={0.145*units} ps={1.58*units} pd={1.58*units}
+XM3 b gate c vss sky130_fd_pr__nfet_01v8 W={0.5*units} L=20 nf={units} as={0.145*units} ad={0.145*units} ps={1.58*units} pd={1.58*units}
+XM4 c gate d vss sky130_fd_pr__nfet_01v8 W={0.5*units} L=20 nf={units} as={0.145*units} ad={0.145*units} ps={1.58*units} pd={1.58*units}
+XM5 d gate vss vss sky130_fd_pr__nfet_01v8 W={0.5*units} L=20 nf={units} as={0.145*units} ad={0.145*units} ps={1.58*units} pd={1.58*units}
+.ends caber_feedback_unit
+
+.subckt caber_feedback vdd vss v1 v2 vdump q qb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc
+
+* trim buffers
+* minimum size, the trim code is static
+XBUF0P1 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF0N1 trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF0P2 trim0_on trim0_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF0N2 trim0_on trim0_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF1P1 trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF1N1 trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF1P2 trim1_on trim1_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF1N2 trim1_on trim1_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF2P1 trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF2N1 trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF2P2 trim2_on trim2_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF2N2 trim2_on trim2_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF3P1 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF3N1 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF3P2 trim3_on trim3_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF3N2 trim3_on trim3_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF4P1 trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF4N1 trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF4P2 trim4_on trim4_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBUF4N2 trim4_on trim4_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* trim unit bias
+* about 0.12 uA into ten units, so 12 nA a unit
+* W/L 1.95/16 with its cascode, near the bias unit's density. A minimum-width source at L 4 lost 20 % at ss_cold
+XREFP reference_cascode vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.95 L=16 as=0.5655 ad=0.5655 ps=4.48 pd=4.48
+XREFPC unit_gate vbpc reference_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=1.95 L=4 as=0.5655 ad=0.5655 ps=4.48 pd=4.48
+XDIODE unit_gate unit_gate vss caber_feedback_unit units=10
+
+* fixed part, 36 units
+XFIXED dac unit_gate vss caber_feedback_unit units=36
+
+* trim0, 1 unit
+XTRIM0 trim0_drain unit_gate vss caber_feedback_unit units=1
+* long L, negligible leakage when off
+XSWITCH0 dac trim0_on trim0_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* trim1, 2 units
+XTRIM1 trim1_drain unit_gate vss caber_feedback_unit units=2
+* long L, negligible leakage when off
+XSWITCH1 dac trim1_on trim1_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* trim2, 4 units
+XTRIM2 trim2_drain unit_gate vss caber_feedback_unit units=4
+* long L, negligible leakage when off
+XSWITCH2 dac trim2_on trim2_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* trim3, 8 units
+XTRIM3 trim3_drain unit_gate vss caber_feedback_unit units=8
+* long L, negligible leakage when off
+XSWITCH3 dac trim3_on trim3_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* trim4, 16 units
+XTRIM4 trim4_drain unit_gate vss caber_feedback_unit units=16
+* long L, negligible leakage when off
+XSWITCH4 dac trim4_on trim4_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* reference diode, wide-swing
+* eight copy units, each W/L 1.5/20 at 74 nA, near the bias unit's current density so vbpc fits
+XPREF0 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XPREF1 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XPREF2 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XPREF3 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XPREF4 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XPREF5 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XPREF6 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XPREF7 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* cascode at the bias cascode's density
+XPREFC dac vbpc pref_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+
+* Ispan source
+* seven copy units against eight in the diode put Ispan at 518 nA near code 13
+XSPAN0 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XSPAN1 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XSPAN2 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XSPAN3 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XSPAN4 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XSPAN5 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XSPAN6 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XSPANC span vbpc span_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=10.5 L=5 as=3.045 ad=3.045 ps=21.58 pd=21.58
+
+* I2 source
+* W 2.26 sets I2/Ispan to 0.208, found by simulation because the narrow copy units run a little rich
+XSECOND second_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.26 L=20 as=0.6554 ad=0.6554 ps=5.1 pd=5.1
+XSECONDC second vbpc second_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=2.26 L=5 as=0.6554 ad=0.6554 ps=5.1 pd=5.1
+
+* Ispan/10 sink
+* W 0.98 copies Ispan/10 into a wide-swing NMOS diode
+XTENTH tenth_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.98 L=20 as=0.2842 ad=0.2842 ps=2.54 pd=2.54
+XTENTHC tenth_gate vbpc tenth_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=0.98 L=5 as=0.2842 ad=0.2842 ps=2.54 pd=2.54
+* W/L 1/40 at 52 nA is the bias unit's density, so vbnc fits. The sink copies the diode 1:1
+XTENTHNC tenth_gate vbnc tenth_diode vss sky130_fd_pr__nfet_01v8 W=0.5 L=5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XTENTHN tenth_diode tenth_gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XSINKC v1 vbnc sink_cascode vss sky130_fd_pr__nfet_01v8 W=0.5 L=5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XSINK sink_cascode tenth_gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* steering
+* Small complementary gates cancel most of their channel charge, and v1, v2 and vdump all sit near vdd/2,
+* so the cascode drains hardly move when q flips.
+* minimum size, least channel charge
+XSWSPANN v1 q span vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSWSPANP v1 qb span vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* minimum size, least channel charge
+XSWSPANDUMPN vdump qb span vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSWSPANDUMPP vdump q span vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* minimum size, least channel charge
+XSWSECONDN v2 q second vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSWSECONDP v2 qb second vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* minimum size, least channel charge
+XSWSECONDDUMPN vdump qb second vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSWSECONDDUMPP vdump q second vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* wire load estimates
+CDAC dac vss 20f
+CSPAN span vss 5f
+CSECOND second vss 5f
+
+.ends caber_feedback

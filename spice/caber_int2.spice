@@ -1,0 +1,50 @@
+* caber_int2: second gm-C integrator, lvt NMOS-input folded cascode into 0.5 pF
+
+.subckt caber_int2 vdd vss v1 vcm vrst rst_int v2 vbp vbpc vbn vbnc
+
+* tail, one unit sink
+XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* input pair
+* Wide, so that it runs in weak inversion with a low Vgs and the tail keeps 0.25 V at the lowest vcm, and L=2 for output resistance.
+XMin1 fold1 v1 tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XMin2 fold2 vcm tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+
+* folding sources, one unit each, low current for a high fold impedance
+XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* PMOS cascodes
+* L=3 for gain, and wide so that the fold sits low and the folding source keeps its output resistance.
+* Larger gates load the fold nodes and cost phase margin at ff_hot.
+XMpc1 mirror vbpc fold1 vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=3 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XMpc2 v2 vbpc fold2 vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=3 as=9.28 ad=9.28 ps=64.58 pd=64.58
+
+* wide-swing mirror at 0.5 uA, half-unit sinks
+* The cascodes have the unit cascode's W/L per current, so vbnc still holds the sinks near 0.25 V, and L=4 for gain.
+XMnc1 mirror vbnc sink1 vss sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMnc2 v2 vbnc sink2 vss sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMn1 sink1 mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMn2 sink2 mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* integrating capacitor, 0.41 pF
+* With the comparator input and the wiring, v2 carries about 0.5 pF.
+XCint v2 vss sky130_fd_pr__cap_mim_m3_1 W=14.4 L=14.4
+
+* reset inverter, minimum size
+XMrstn rst_b rst_int vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMrstp rst_b rst_int vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* reset gate to vrst
+* Both halves are lvt so that the gate still conducts near vcm at 1.62 V, and L=0.5 keeps their leakage low when off.
+* About 8 kohm at ss_cold, so the residue of int2's own output current during reset stays near 1 mV.
+XMrn v2 rst_int vrst vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMrp v2 rst_b vrst vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* wire loads, estimates
+Cfold1 fold1 vss 3f
+Cfold2 fold2 vss 3f
+Cmirror mirror vss 3f
+Cv2 v2 vss 5f
+
+.ends caber_int2

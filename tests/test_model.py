@@ -1,0 +1,149 @@
+import numpy as np
+import pytest
+
+from model import decisions, ngspice, transfer
+from model.static import StaticModel, binary_search
+
+GM_NA_PER_MV = 20.7
+ISPAN = 518.0
+
+
+def linear_model(offset_mv=0.0, scale=1.0):
+    levels = np.arange(-3.0, 23.5, 0.5)
+    ispan = ISPAN / 49 * scale * (36 + np.arange(32))
+    return StaticModel(levels, GM_NA_PER_MV * (levels + offset_mv), ispan, ispan / 10)
+
+
+def test_count_of_the_reference_with_nominal_currents():
+    assert linear_model().count(16.0, 13) == pytest.approx(73.94, abs=0.01)
+    assert linear_model().count(0.0, 13) == pytest.approx(10.0, abs=0.01)
+
+
+def test_count_falls_with_more_feedback_and_rises_with_offset():
+    assert linear_model(scale=2.0).count(16.0, 13) == pytest.approx(41.97, abs=0.01)
+    assert linear_model().count(16.0, 14) == pytest.approx(72.66, abs=0.01)
+    assert linear_model(offset_mv=1.0).count(16.0, 13) == pytest.approx(77.93, abs=0.01)
+
+
+def test_count_is_clipped_at_full_scale():
+    assert linear_model(scale=0.5).count(20.0, 0) == 100.0
+
+
+def test_model_refuses_an_input_outside_its_sweep():
+    with pytest.raises(ValueError):
+        linear_model().count(30.0, 13)
+
+
+@pytest.mark.parametrize("ispan, isink", [(np.ones(31), np.ones(32)), (np.full(32, np.nan), np.ones(32)),
+                                          (-np.ones(32), np.ones(32))])
+def test_model_refuses_bad_feedback_currents(ispan, isink):
+    with pytest.raises(ValueError):
+        StaticModel([0.0, 1.0], [0.0, 1.0], ispan, isink)
+
+
+def test_model_refuses_falling_levels():
+    with pytest.raises(ValueError):
+        StaticModel([1.0, 0.0], [0.0, 1.0], np.ones(32), np.ones(32))
+
+
+def test_search_finds_the_code_closest_to_the_target():
+    for best in (3, 13, 20):
+        assert binary_search(lambda code: 74 + (best - code) * 1.8)[0] == best
+
+
+def test_search_keeps_the_closer_neighbour_either_way():
+    assert binary_search(lambda code: 80 - 2 * code) == (3, 74)
+    assert binary_search(lambda code: 77 - 2 * code) == (1, 75)
+    assert binary_search(lambda code: 77.6 - 2 * code) == (2, 73.6)
+
+
+def test_search_stops_at_the_ends():
+    assert binary_search(lambda code: 200 - code)[0] == 31
+    assert binary_search(lambda code: 50 - code)[0] == 0
+
+
+def test_search_on_the_model_with_gain_error():
+    code, count = linear_model(scale=0.8).search()
+    assert abs(count - 74) < 2
+    assert code == 25
+
+
+def test_fit_error_of_a_bump():
+    assert transfer.fit_error([0, 1, 2, 3, 4], [0, 1, 5, 3, 4]) == pytest.approx(2.4)
+    assert transfer.fit_error([0, 5, 10, 15, 20], [10, 30, 50, 70, 90]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_reversals_count_flat_and_falling_steps():
+    assert transfer.reversals([0, 1, 2, 3, 4], [1, 2, 2, 3, 1]) == 2
+    assert transfer.reversals([0, 1, 2, 3, 4], [1, 2, 3, 4, 5]) == 0
+
+
+def test_largest_difference_in_both_orders():
+    assert transfer.largest_difference([1, 2, 9], [1, 5, 8]) == 3
+    assert transfer.largest_difference([1, 5, 8], [1, 2, 9]) == 3
+
+
+@pytest.mark.parametrize("first, second", [([1, 2], [1, 2]), ([1, 2, 3], [1, 2]), ([1, np.nan, 3], [1, 2, 3])])
+def test_transfer_refuses_short_or_garbled_input(first, second):
+    with pytest.raises(ValueError):
+        transfer.fit_error(first, second)
+
+
+def sense_waveforms(highs, lag=0.5e-9):
+    """A 100 MHz clock and one sense whose decisions are given per rising edge after release.
+
+    Each decision is held from 1 ns after its rising edge to 1 ns after the next one, so
+    sampling on the rising edge instead of the falling one reads the previous decision.
+    """
+    period, step = 10e-9, 0.1e-9
+    time = np.arange(0, 1.8e-6, step)
+    phase = np.mod(time - 2e-9, period)
+    clock = np.where((time >= 2e-9) & (phase < period / 2), 1.8, 0.0)
+    release = 2e-9 + 20 * period + lag
+    reset = np.where(time < release, 1.8, 0.0)
+    edge_index = np.floor((time - release - 1e-9) / period).astype(int)
+    decision = np.where((edge_index >= 0) & (edge_index < len(highs)), 1.8 * np.take(highs, np.clip(edge_index, 0, len(highs) - 1)), 0.0)
+    return time, clock, decision, reset
+
+
+def test_sense_counts_take_edges_51_to_150_on_the_falling_edge():
+    highs = np.zeros(160)
+    highs[50:150:2] = 1      # 50 highs inside the window
+    highs[:50] = 1            # warm-up, not counted
+    highs[150:] = 1           # after the window, not counted
+    time, clock, decision, reset = sense_waveforms(highs)
+    assert decisions.sense_counts(time, clock, decision, reset, 0.9) == [50]
+
+
+def test_sense_counts_every_decision_high():
+    time, clock, decision, reset = sense_waveforms(np.ones(160))
+    assert decisions.sense_counts(time, clock, decision, reset, 0.9) == [100]
+
+
+def test_sense_counts_refuse_a_cut_sense_and_garbled_input():
+    time, clock, decision, reset = sense_waveforms(np.ones(160))
+    cut = time < 1.2e-6
+    with pytest.raises(ValueError):
+        decisions.sense_counts(time[cut], clock[cut], decision[cut], reset[cut], 0.9)
+    with pytest.raises(ValueError):
+        decisions.sense_counts(time, clock[:-1], decision, reset, 0.9)
+    bad = decision.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        decisions.sense_counts(time, clock, bad, reset, 0.9)
+
+
+def test_echoed_values_are_read_and_missing_ones_fail():
+    text = "fb_high3 = 5.1e+02\nother = 1\nfb_low3 = -5.2e+01\n"
+    assert ngspice.values(text, "fb") == {"high3": 510.0, "low3": -52.0}
+    with pytest.raises(RuntimeError):
+        ngspice.values("nothing here\n", "fb")
+
+
+def test_wrdata_table_needs_its_columns(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text("0 1 0 2\n1 3 1 4\n")
+    time, (first, second) = ngspice.table(path, 2)
+    assert list(first) == [1, 3] and list(second) == [2, 4]
+    with pytest.raises(RuntimeError):
+        ngspice.table(path, 3)
