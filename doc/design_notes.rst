@@ -39,7 +39,7 @@ Ispan fell to 0.64 of nominal at ss_cold while Iu fell to 0.81
 
 Copy ratios a few percent off
    PMOS copies of other widths do not carry the same current per micrometre. The I2 and
-   Ispan/10 copy widths were set by simulation (2.26 um and 0.98 um).
+   Ispan/10 copy widths were set by simulation (6.2 um and 0.98 um).
 
 First integrator
 ----------------
@@ -71,11 +71,21 @@ Second integrator
 
 Gain 63 dB at first
    The W = 6 um, L = 1 um PMOS cascodes had an intrinsic gain near 55 and the folding
-   sources only 3 Mohm. One-unit sources and longer cascodes (PMOS L = 3 um) bring it to
-   75.9 dB at tt.
+   sources only 3 Mohm. One-unit sources and longer cascodes brought it to 75.9 dB at tt.
 
 Phase margin 58 degrees at ff_hot
-   A W = 24 um, L = 4 um cascode gate loaded the fold node. L = 3 um gives 65 degrees.
+   A W = 24 um, L = 4 um cascode gate loaded the fold node. L = 3 um gave 65 degrees.
+
+18 ns of excess delay, and the whole loop in long limit cycles
+   The W = 32 um, L = 3 um PMOS cascodes put about 0.5 pF on each fold node against
+   15 uS of cascode gm, a pole near 9 MHz, with the mirror's poles close by. The phase
+   margin row (60 degrees) allowed it, but the loop sees int2's excess phase as delay
+   in its outer path: at 10 MHz it was 64 degrees, 18 ns. In the channel at tt the
+   decisions came in runs of 10 to 20, v1 swung over 50 mV, and single senses were up
+   to 8 counts off (P 200k read 42 and AP 260k 39 with the reference at 77). A
+   behavioural loop with a 17 ns lag in the gm2 path gave the same runs and errors up
+   to 6.7 counts. Cascodes of W/L 8/2 and 2/2 and mirror sinks of 1/2 bring the delay to
+   about 9 ns (gain 68.2 dB at ss_cold, 69.6 dB at tt, phase margin 81 degrees).
 
 The comparator cut fu2 from 3.4 to 2.9 MHz
    Its first stage puts about 0.09 pF on v2. int2's own MIM is 0.415 pF, so v2 carries
@@ -97,7 +107,25 @@ Preamplifier offset sigma 4.6 mV
 
 Single stage too slow
    450 um resistors reached only 17 to 26 MHz because of their own capacitance. Two
-   100 kohm stages reach 50 MHz at tt.
+   100 kohm stages reached 50 MHz at tt.
+
+Decisions 6 ns behind v2
+   The two 100 kohm stages, the second stage's W = 6 um, L = 0.5 um gates on the first
+   stage's outputs, made the decisions follow v2 about 6 ns late (23 degrees at 10 MHz
+   from v2 to the latch inputs), 0.6 of a clock period. A behavioural loop lost its
+   short limit cycles for lags of 0.4 period or more. The first stage now runs 10 uA a
+   side into 33 kohm and drives a W = 2 um, L = 0.3 um second pair with 4 uA a side into
+   60 kohm, which puts the lag near 1.5 ns at tt and 1.7 ns at ss_cold for 24 uA more.
+
+Loop
+----
+
+The direct path to v2 was too weak against int2's delay
+   With I2 = 0.21 Ispan the loop's switching line holds only while v1 is within about
+   10 mV of its resting level, and a path delay of 10 ns or more lets it fall into long
+   cycles. A behavioural loop with a 10 ns lag in the gm2 path and gm2 30 % off either
+   way stays within 1.2 counts with I2 between 0.5 and 0.6 of Ispan. I2 is now 0.5 Ispan.
+   v1 rests up to about 20 mV under vcm at full scale, which the rail margin covers.
 
 Channel
 -------

@@ -51,62 +51,75 @@ XFIXED dac unit_gate vss caber_feedback_unit units=36
 
 * trim0, 1 unit
 XTRIM0 trim0_drain unit_gate vss caber_feedback_unit units=1
-* long L, negligible leakage when off
+* The bit's current is steered, never stopped: off, it flows to vdd through XDUMP0, whose source sits near
+* vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH0 dac trim0_on trim0_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XDUMP0 vdd trim0_b trim0_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim1, 2 units
 XTRIM1 trim1_drain unit_gate vss caber_feedback_unit units=2
-* long L, negligible leakage when off
+* The bit's current is steered, never stopped: off, it flows to vdd through XDUMP1, whose source sits near
+* vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH1 dac trim1_on trim1_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XDUMP1 vdd trim1_b trim1_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim2, 4 units
 XTRIM2 trim2_drain unit_gate vss caber_feedback_unit units=4
-* long L, negligible leakage when off
+* The bit's current is steered, never stopped: off, it flows to vdd through XDUMP2, whose source sits near
+* vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH2 dac trim2_on trim2_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XDUMP2 vdd trim2_b trim2_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim3, 8 units
 XTRIM3 trim3_drain unit_gate vss caber_feedback_unit units=8
-* long L, negligible leakage when off
+* The bit's current is steered, never stopped: off, it flows to vdd through XDUMP3, whose source sits near
+* vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH3 dac trim3_on trim3_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XDUMP3 vdd trim3_b trim3_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim4, 16 units
 XTRIM4 trim4_drain unit_gate vss caber_feedback_unit units=16
-* long L, negligible leakage when off
+* The bit's current is steered, never stopped: off, it flows to vdd through XDUMP4, whose source sits near
+* vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH4 dac trim4_on trim4_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XDUMP4 vdd trim4_b trim4_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * reference diode, wide-swing
-* eight copy units, each W/L 1.5/20 at 74 nA, near the bias unit's current density so vbpc fits
-XPREF0 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XPREF1 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XPREF2 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XPREF3 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XPREF4 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XPREF5 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XPREF6 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XPREF7 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-* cascode at the bias cascode's density
-XPREFC dac vbpc pref_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* eight copy units, each W/L 0.5/6.67 at 74 nA, near the bias unit's current density so vbpc fits.
+* Small gates keep the dac node near 0.3 pF, so Ispan settles within 0.4 % 480 ns after a code change;
+* W/L 1.5/20 units (4.5 pF on dac) had not settled after 1 us. Their mismatch is taken out by the trim.
+XPREF0 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XPREF1 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XPREF2 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XPREF3 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XPREF4 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XPREF5 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XPREF6 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XPREF7 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* cascode at the bias cascode's density, short so that its source node is small
+XPREFC dac vbpc pref_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=1.25 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * Ispan source
 * seven copy units against eight in the diode put Ispan at 518 nA near code 13
-XSPAN0 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XSPAN1 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XSPAN2 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XSPAN3 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XSPAN4 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XSPAN5 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XSPAN6 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=20 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XSPANC span vbpc span_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=10.5 L=5 as=3.045 ad=3.045 ps=21.58 pd=21.58
+XSPAN0 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XSPAN1 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XSPAN2 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XSPAN3 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XSPAN4 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XSPAN5 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XSPAN6 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XSPANC span vbpc span_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=2.6 L=1.25 as=0.754 ad=0.754 ps=5.78 pd=5.78
 
 * I2 source
-* W 2.26 sets I2/Ispan to 0.208, found by simulation because the narrow copy units run a little rich
-XSECOND second_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.26 L=20 as=0.6554 ad=0.6554 ps=5.1 pd=5.1
-XSECONDC second vbpc second_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=2.26 L=5 as=0.6554 ad=0.6554 ps=5.1 pd=5.1
+* W 1.95 sets I2/Ispan near 0.5, found by simulation because the copy units are not linear in W.
+* The direct path to v2 at half of Ispan keeps the loop out of long limit cycles with int2's excess delay of about 9 ns.
+XSECOND second_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.95 L=6.67 as=0.5655 ad=0.5655 ps=4.48 pd=4.48
+XSECONDC second vbpc second_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=1.55 L=1.25 as=0.4495 ad=0.4495 ps=3.68 pd=3.68
 
 * Ispan/10 sink
-* W 0.98 copies Ispan/10 into a wide-swing NMOS diode
-XTENTH tenth_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.98 L=20 as=0.2842 ad=0.2842 ps=2.54 pd=2.54
-XTENTHC tenth_gate vbpc tenth_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=0.98 L=5 as=0.2842 ad=0.2842 ps=2.54 pd=2.54
+* W/L 0.42/7.85 copies Ispan/10 into a wide-swing NMOS diode
+XTENTH tenth_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=7.85 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XTENTHC tenth_gate vbpc tenth_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2.14 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * W/L 1/40 at 52 nA is the bias unit's density, so vbnc fits. The sink copies the diode 1:1
 XTENTHNC tenth_gate vbnc tenth_diode vss sky130_fd_pr__nfet_01v8 W=0.5 L=5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XTENTHN tenth_diode tenth_gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58

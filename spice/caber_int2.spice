@@ -15,17 +15,18 @@ XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=
 XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * PMOS cascodes
-* L=3 for gain, and wide so that the fold sits low and the folding source keeps its output resistance.
-* Larger gates load the fold nodes and cost phase margin at ff_hot.
-XMpc1 mirror vbpc fold1 vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=3 as=9.28 ad=9.28 ps=64.58 pd=64.58
-XMpc2 v2 vbpc fold2 vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=3 as=9.28 ad=9.28 ps=64.58 pd=64.58
+* W/L 8/2: their gate capacitance at the fold nodes against 15 uS of cascode gm sets int2's excess delay,
+* which the loop sees as delay in its outer path. W 32 L 3 gave 18 ns and long limit cycles; this gives about 9 ns.
+XMpc1 mirror vbpc fold1 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMpc2 v2 vbpc fold2 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* wide-swing mirror at 0.5 uA, half-unit sinks
-* The cascodes have the unit cascode's W/L per current, so vbnc still holds the sinks near 0.25 V, and L=4 for gain.
-XMnc1 mirror vbnc sink1 vss sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMnc2 v2 vbnc sink2 vss sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMn1 sink1 mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMn2 sink2 mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* wide-swing mirror at 0.5 uA
+* Cascodes W/L 2/2 at 0.5 uA are near the unit cascode's density, so vbnc still holds the sinks near 0.25 V.
+* Sinks W/L 1/2 keep the mirror node small; their mismatch only shifts v1's resting level.
+XMnc1 mirror vbnc sink1 vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMnc2 v2 vbnc sink2 vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMn1 sink1 mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMn2 sink2 mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * integrating capacitor, 0.41 pF
 * With the comparator input and the wiring, v2 carries about 0.5 pF.
