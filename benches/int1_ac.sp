@@ -45,8 +45,8 @@ Itest 0 v1 dc 0
 noise v(v1) vin dec 20 1k 1meg 1
 let noise_uv = inoise_total*1e6
 echo "noise_uv = $&noise_uv"
-let noise_share_inp = inoise_total.m.xint1.xminp.msky130_fd_pr__pfet_01v8_lvt^2/inoise_total^2
-let noise_share_inn = inoise_total.m.xint1.xminn.msky130_fd_pr__pfet_01v8_lvt^2/inoise_total^2
+let noise_share_inp = inoise_total.m.xint1.xminp.msky130_fd_pr__pfet_01v8^2/inoise_total^2
+let noise_share_inn = inoise_total.m.xint1.xminn.msky130_fd_pr__pfet_01v8^2/inoise_total^2
 let noise_share_sinka = inoise_total.m.xint1.xmsinka.msky130_fd_pr__nfet_01v8^2/inoise_total^2
 let noise_share_sinkb = inoise_total.m.xint1.xmsinkb.msky130_fd_pr__nfet_01v8^2/inoise_total^2
 let noise_share_mira = inoise_total.m.xint1.xmmira.msky130_fd_pr__pfet_01v8_lvt^2/inoise_total^2

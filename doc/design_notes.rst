@@ -37,9 +37,27 @@ Ispan fell to 0.64 of nominal at ss_cold while Iu fell to 0.81
    A minimum-width reference source (W = 0.42 um, L = 4 um) moved 20 % off its corner. It
    is now W = 1.95 um, L = 16 um with a cascode, which tracks the unit within 3 %.
 
+Ispan took microseconds to settle after a code change
+   In the channel at tt the search read 62 at code 8 and, three senses later, 69 at the
+   same code. A bit that was switched off stopped its stack of five L = 20 um devices,
+   whose channel charge then took microseconds to come back, and the dac node carried
+   4.5 pF of W/L 1.5/20 PMOS gates against about 6 uS. 300 ns after a change from code
+   16 to 8 the current was still 190 nA off. Each bit's current is now steered to vdd
+   through a second switch when it is off, so the stacks never stop, and the PMOS copies
+   are W/L 0.5/6.67 with short cascodes. Ispan is within 0.4 % of its final value 480 ns
+   after the change, before the counted cycles begin.
+
+Bits built with nf read 7 % off at ff_hot
+   A bit of n units drawn as one device with nf = n gave a largest step of 2.98 % at
+   ff_hot and 2.81 % at ss_cold, over the 2.8 % row. The kit scales its corner shift of
+   Vth by the device's whole width, so a 36-finger device and a single unit moved apart
+   at the ff and ss corners (a 2-finger device carried 1.88 and 2.14 times a single unit
+   at ff and ss, 2.00 at tt). The bits use the kit device with m = mult = n, which scales
+   exactly and keeps the kit's mismatch draw divided by sqrt(n).
+
 Copy ratios a few percent off
    PMOS copies of other widths do not carry the same current per micrometre. The I2 and
-   Ispan/10 copy widths were set by simulation (6.2 um and 0.98 um).
+   Ispan/10 copy sizes were set by simulation (W = 1.95 um, and W/L = 0.42/7.85).
 
 First integrator
 ----------------
@@ -58,6 +76,16 @@ Compression 1.7 %
 
 Phase margin 27 degrees with a wide degenerated pair
    A W = 140 um pair loaded the fold nodes. The pair is back to W = 34 um, L = 7 um.
+
+lvt input pair in triode at ff_hot
+   The pair's source sits one Vsg above inputs near ground, and the fold nodes sit near
+   0.3 V. At ff_hot the lvt pair kept 0.12 V across it: gm1 fell to 9.9 uS, the gain to
+   49 dB, the noise rose to 106 uV and the DC sweep read -8 % compression. In the
+   channel the search ran down to code 0 and the reference still read 43. A
+   standard-threshold pair puts the tail near 1.1 V. At W/L 34/7 its gm1 was 24.7 uS
+   and the bitline's 9.5 kohm against its gate capacitance cut the phase margin to
+   50 degrees; W/L 17/6 gives gm1 19.4 to 23.7 uS and a phase margin of 61 to 67
+   degrees over the corners.
 
 Minimum lvt reset switch left v1 125 mV off after 80 ns at ss_cold
    The switch is NMOS W = 2 um and PMOS W = 4 um.

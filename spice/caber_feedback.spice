@@ -3,15 +3,16 @@
 * trim unit, five long devices in series
 * W 0.5 a unit, because the ss models fail at W 0.42 L 20 (Pclm negative)
 * 50 um2 of gate a unit at W/L 1/200 keeps 12 nA in strong inversion for monotonic steps
-* A bit of n units is one device of n fingers, each finger a unit. Its mismatch draw scales
-* with its whole area, as n separate units would, and the channel simulates 35 devices here
-* instead of 385.
+* A bit of n units is the kit device with m = mult = n, as the kit's own schematics netlist it: n
+* single-finger units whose one mismatch draw the kit divides by sqrt(mult), as the sum of n
+* separate units would have. nf = n would be wrong here: the kit scales its corner shift of Vth
+* by the device's whole width, so a 36-finger device moved 9 % against a single unit at ff.
 .subckt caber_feedback_unit drain gate vss units=1
-XM1 drain gate a vss sky130_fd_pr__nfet_01v8 W={0.5*units} L=20 nf={units} as={0.145*units} ad={0.145*units} ps={1.58*units} pd={1.58*units}
-XM2 a gate b vss sky130_fd_pr__nfet_01v8 W={0.5*units} L=20 nf={units} as={0.145*units} ad={0.145*units} ps={1.58*units} pd={1.58*units}
-XM3 b gate c vss sky130_fd_pr__nfet_01v8 W={0.5*units} L=20 nf={units} as={0.145*units} ad={0.145*units} ps={1.58*units} pd={1.58*units}
-XM4 c gate d vss sky130_fd_pr__nfet_01v8 W={0.5*units} L=20 nf={units} as={0.145*units} ad={0.145*units} ps={1.58*units} pd={1.58*units}
-XM5 d gate vss vss sky130_fd_pr__nfet_01v8 W={0.5*units} L=20 nf={units} as={0.145*units} ad={0.145*units} ps={1.58*units} pd={1.58*units}
+XM1 drain gate a vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM2 a gate b vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM3 b gate c vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM4 c gate d vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM5 d gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends caber_feedback_unit
 
 .subckt caber_feedback vdd vss v1 v2 vdump q qb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc
