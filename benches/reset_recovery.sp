@@ -33,12 +33,22 @@ Cq_down q_down 0 2f
 .ic v(xup.v1)={vdd} v(xup.v2)=0 v(xdown.v1)=0 v(xdown.v2)={vdd}
 
 .control
-save xup.v1 xup.v2 xdown.v1 xdown.v2 xup.vdump xdown.vdump
+save xup.v1 xup.v2 xdown.v1 xdown.v2 xup.vdump xdown.vdump xup.vcm xdown.vcm
 tran 0.1n 80n
-meas tran up_v1 find v(xup.v1,xup.vdump) at=80n
-meas tran up_v2 find v(xup.v2,xup.vdump) at=80n
-meas tran down_v1 find v(xdown.v1,xdown.vdump) at=80n
-meas tran down_v2 find v(xdown.v2,xdown.vdump) at=80n
+* distance from vcm, the loop's reference, after eight cycles
+* The resets tie v1 and v2 to vdump, so this takes in how far the rail charge has pushed vdump.
+let up_v1_error = v(xup.v1) - v(xup.vcm)
+let up_v2_error = v(xup.v2) - v(xup.vcm)
+let down_v1_error = v(xdown.v1) - v(xdown.vcm)
+let down_v2_error = v(xdown.v2) - v(xdown.vcm)
+let vdump_offset = v(xup.vdump) - v(xup.vcm)
+meas tran up_v1 find up_v1_error at=80n
+meas tran up_v2 find up_v2_error at=80n
+meas tran down_v1 find down_v1_error at=80n
+meas tran down_v2 find down_v2_error at=80n
+meas tran vdump_vcm find vdump_offset at=80n
+let vdump_vcm_mv = vdump_vcm * 1e3
+echo "vdump_vcm_mv = $&vdump_vcm_mv"
 let worst = abs(up_v1)
 if abs(up_v2) > worst
   let worst = abs(up_v2)

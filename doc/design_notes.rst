@@ -158,6 +158,19 @@ The direct path to v2 was too weak against int2's delay
 Channel
 -------
 
+vcm moves 0.18 mV peak to peak over a counted microsecond (row: 0.1 mV)
+   Not solved. A follower of four units (4 uA, a quarter of the source impedance) was
+   tried against the charge that the int2 and comparator inputs couple into vcm each
+   cycle, and the figure rose to 0.43 mV at tt, so the cause is not that impedance
+   alone. The one-unit follower is kept and the row stays open.
+
+Integrators 167 mV from vcm after 8 reset cycles from the rails
+   The resets tie v1 and v2 to vdump, whose NMOS follower sinks only its 3 uA. The
+   1.35 pC of a rail-to-middle reset lifts vdump by 163 mV at tt, and it is still there
+   after 80 ns. From the other rail the follower sources hard and the error is 5.6 mV.
+   Not solved; the row stays open. A follower that sinks as hard as it sources is the
+   fix in view.
+
 Channel runs took 77 s of CPU per simulated microsecond
    The kit's ``reltol=1e-4`` option, set for every simulation, cost a third of the time.
    With the default tolerance a microsecond takes about 50 s.
