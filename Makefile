@@ -28,7 +28,7 @@ logic-bench: build/rtl/logic_tb.vvp
 
 # whole channel at typical: the search, then P and AP of both banks
 channel: rtl
-	signoff sim signoff/caber_read.toml channel --corner tt
+	signoff sim signoff/caber_read.toml channel --corner tt --samples 0
 
 model-tests:
 	$(PYTHON) -m pytest -q tests

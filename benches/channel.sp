@@ -24,8 +24,11 @@ Creference ref 0 1p
 xchannel vdd 0 bl ref clk cal rst_int trim0 trim1 trim2 trim3 trim4 q caber_channel
 
 * logic through d_cosim, bridges with explicit delays and edges
+* One threshold at vdd/2: with a band between in_low and in_high the bridge passes an unknown
+* state on an edge, which Verilog counts as a second posedge (at ff_hot the logic saw about 1.9
+* clock edges a period and released reset after 50 cycles).
 aclock_in [clk q] [clk_d q_d] to_logic
-.model to_logic adc_bridge(in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=20p fall_delay=20p)
+.model to_logic adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=20p fall_delay=20p)
 ahost [clk_d q_d] [cal_d rst_int_d trim4_d trim3_d trim2_d trim1_d trim0_d ready_d
 + count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d select1_d select0_d strobe_d] host
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/channel_host.vvp"]
@@ -57,19 +60,21 @@ save count trim strobe rst_int v(vdd) i(vdd) xchannel.v1 xchannel.v2 xchannel.vc
 tran 1n 17.8u 0 1n
 
 * counts, read where the host strobes them
-meas tran trim_code find v(trim) when v(strobe)=0.9 rise=1
-meas tran ref_count find v(count) when v(strobe)=0.9 rise=1
-meas tran count_p200k find v(count) when v(strobe)=0.9 rise=2
-meas tran count_ap260k find v(count) when v(strobe)=0.9 rise=3
-meas tran count_p100k find v(count) when v(strobe)=0.9 rise=4
-meas tran count_ap130k find v(count) when v(strobe)=0.9 rise=5
+let half = v(vdd)[0] / 2
+meas tran trim_code find v(trim) when v(strobe)=$&half rise=1
+meas tran ref_count find v(count) when v(strobe)=$&half rise=1
+meas tran count_p200k find v(count) when v(strobe)=$&half rise=2
+meas tran count_ap260k find v(count) when v(strobe)=$&half rise=3
+meas tran count_p100k find v(count) when v(strobe)=$&half rise=4
+meas tran count_ap130k find v(count) when v(strobe)=$&half rise=5
 let sep_small = count_p200k - count_ap260k
 let sep_large = count_p100k - count_ap130k
 echo "sep_small_counts = $&sep_small"
 echo "sep_large_counts = $&sep_large"
 
-* power and vcm over the counted microsecond of the first cell sense
-meas tran sense_release when v(rst_int)=0.9 fall=7
+* power and vcm over the counted microsecond of the first cell sense, the first release after the search
+meas tran search_end when v(strobe)=$&half rise=1
+meas tran sense_release when v(rst_int)=$&half fall=1 td=$&search_end
 let count_from = sense_release + 0.5e-6
 let count_to = sense_release + 1.5e-6
 meas tran supply_current avg i(vdd) from=$&count_from to=$&count_to
@@ -81,7 +86,7 @@ let vcm_ripple = vcm_pp * 1e3
 echo "vcm_ripple_mv = $&vcm_ripple"
 
 * integrator swing over every sense
-meas tran first_release when v(rst_int)=0.9 fall=1
+meas tran first_release when v(rst_int)=$&half fall=1
 meas tran v1_low min xchannel.v1 from=$&first_release to=17.8u
 meas tran v1_high max xchannel.v1 from=$&first_release to=17.8u
 meas tran v2_low min xchannel.v2 from=$&first_release to=17.8u
