@@ -1,6 +1,6 @@
 comparator: caber_comparator hysteresis, offset, kickback, delay and supply current
 
-.param center=0 ramp=1 step=0
+.param center=0 ramp=1 step=0 coarse=0
 
 Vdd vdd 0 {vdd}
 Vcmp vdd vdd_cmp 0
@@ -21,6 +21,9 @@ Rclk clk_src clk 500
 XCv2 v2 0 sky130_fd_pr__cap_mim_m3_1 W=14.4 L=14.4
 Rv2 v2src v2 10Meg
 Bv2 v2src 0 v = v(vcm) + {center} + {ramp}*pwl(time, 0, -5m, 0.3u, -5m, 0.3001u, 15m, 2.8u, 25m, 2.8001u, 5m, 3.1u, 5m, 3.1001u, -15m, 5.6u, -25m, 5.6001u, -5m)
++ + {coarse}*pwl(time, 0, -20m, 0.3u, -20m, 0.3001u, 80m, 2.3u, 120m)
+* The coarse run (ramp=0, coarse=1) takes v2 from -20 mV to +20 mV at 20 mV/us, to find the threshold
+* to 0.5 mV, and the fine ramps are then centred on it, so offsets beyond 5 mV are measured too.
 
 * delay run, charge pulses after each decision move v2 by about 2 mV
 Iup 0 v2 pulse(0 {step} 103.05n 100p 100p 900p 20n)
@@ -28,6 +31,22 @@ Idown v2 0 pulse(0 {step} 113.05n 100p 100p 900p 20n)
 
 .control
 save v(vdd) v(v2) v(vcm) v(q) v(clk) i(Vcmp)
+
+* coarse threshold
+alterparam ramp = 0
+alterparam coarse = 1
+reset
+tran 50p 2.3u
+let half = v(vdd)[0]/2
+let vdiff = v(v2) - v(vcm)
+meas tran t_coarse when v(q)=$&half fall=1 td=0.3u
+meas tran coarse_threshold find vdiff at=$&t_coarse
+let coarse_mv = coarse_threshold * 1e3
+echo "coarse_threshold_mv = $&coarse_mv"
+alterparam center = $&coarse_threshold
+alterparam ramp = 1
+alterparam coarse = 0
+reset
 
 * threshold ramps
 tran 50p 5.6u

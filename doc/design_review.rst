@@ -27,15 +27,17 @@ First review
      - fu1 and fu2 at 3.3 MHz (v2 step 2.2 mV), hysteresis at most 0.2 mV and
        decision-dependent kickback at most 0.1 mV at v2, preamplifier gain 20 or more.
      - ``comparator`` bench with the project's rows ``comparator_hysteresis`` and
-       ``comparator_kickback`` at every corner.
+       ``comparator_kickback`` at every corner. The channel showed that the
+       preamplifier's lag and int2's excess delay matter as much (design notes, Loop).
      - yes
    * - DR-2
      - Dumped feedback current into vcm steps vcm by 4 to 13 mV with q, and the loop
        coefficient rises as high as 5.2.
      - serious
      - Separate vdump node with its own follower, vcm decoupled by MIM.
-     - ``channel`` prints ``vcm_ripple_mv``, held by the row ``vcm_ripple``.
-     - yes
+     - ``channel`` prints ``vcm_ripple_mv``, held by the row ``vcm_ripple`` (0.1 mV peak
+       to peak over a counted microsecond).
+     - yes (row open: 0.16 to 0.18 mV)
    * - DR-3
      - The static model lacked the pair's compression and int1's offset, so the
        transistors at the model's code could read 71.
@@ -72,8 +74,8 @@ First review
        ss_cold, so the first search sense misreads.
      - serious
      - rst_int is held during reset and while idle, lvt reset switches.
-     - ``reset_recovery`` bench, row ``reset_recovery`` at every corner.
-     - yes
+     - ``reset_recovery`` bench, row ``reset_recovery`` at every corner, measured from vcm.
+     - yes (row open: vdump cannot sink the rail charge)
    * - DR-8
      - A divider and an NMOS follower give vcm = a vdd - Vgs, which moves about 0.1 V
        over the corners.
@@ -92,8 +94,8 @@ First review
      - With 20 mV of comparator offset the loop still settles at edge 50.
      - minor
      - Offset at most 5 mV at 3 sigma.
-     - ``comparator`` bench over mismatch samples.
-     - no (mismatch row not yet written)
+     - ``comparator`` bench over 10 mismatch samples, row ``comparator_offset``.
+     - yes
    * - DR-11
      - The gap budget left out trim rounding.
      - minor
@@ -106,8 +108,8 @@ First review
      - minor
      - Strong inversion, long L, 40 um\ :sup:`2` or more, separate instances.
      - ``feedback_dc`` prints the smallest and largest step, rows ``trim_monotonic`` and
-       ``trim_step``.
-     - yes (nominal only, mismatch samples not yet run)
+       ``trim_step`` at every corner.
+     - yes (corners only; no mismatch samples on these rows yet)
    * - DR-13
      - The bare pair's tanh leaves 0.57 to 0.91 count of INL.
      - minor
@@ -131,8 +133,8 @@ First review
      - The logic sampled q on the edge that starts the next decision.
      - minor
      - q is captured on the falling edge.
-     - Logic bench and the flow's slack.
-     - no (logic bench and flow not built)
+     - Logic bench (``logic``) and the flow's slack (``flow``).
+     - yes
    * - DR-17
      - Configurations of kind analog need locked limits of their own names.
      - minor
@@ -176,8 +178,9 @@ Second reading
      - serious
      - After trim_load the logic senses the reference once and runs the search when the
        count is outside 72 to 76. Tracking by elapsed cycles is still to be built.
-     - Logic bench restore cases (not built yet).
-     - no
+     - Logic bench restore cases with a good and a stale code; the tracking case is not
+       built yet.
+     - partly
    * - SR-3
      - A background tracking sense leaves ready and count with two readings.
      - minor
