@@ -116,8 +116,9 @@ Phase margin 58 degrees at ff_hot
    about 9 ns (gain 68.2 dB at ss_cold, 69.6 dB at tt, phase margin 81 degrees).
 
 The comparator cut fu2 from 3.4 to 2.9 MHz
-   Its first stage puts about 0.09 pF on v2. int2's own MIM is 0.415 pF, so v2 carries
-   about 0.5 pF in all.
+   Its first stage put about 0.09 pF on v2 against int2's 0.415 pF MIM. The comparator's
+   later 96 um\ :sup:`2` pair puts about 0.23 pF there (fu2 fell to 2.5 MHz at tt), so
+   the MIM is now 0.27 pF and v2 again carries about 0.5 pF (fu2 3.1 MHz at tt).
 
 int2_ac servo gave a wrong gain
    Its E source was referenced to vcm and disturbed it. It is referenced to ground.
@@ -145,6 +146,16 @@ Decisions 6 ns behind v2
    side into 33 kohm and drives a W = 2 um, L = 0.3 um second pair with 4 uA a side into
    60 kohm, which puts the lag near 1.5 ns at tt and 1.7 ns at ss_cold for 24 uA more.
 
+Offset 7.4 mV at 3 sigma over 10 samples (row: 5 mV)
+   The second stage's W/L 2/0.3 pair has about 9 mV of offset, 1.7 mV at v2 through the
+   first stage's gain of 5, more than the first pair's own 1.1 mV. The fine threshold
+   ramps also covered only 5 mV, so one sample gave no threshold; the bench now finds a
+   coarse threshold first and centres the fine ramps on it. A second pair of W/L 4/0.6
+   and a first pair of 72 um\ :sup:`2` gave 5.1 mV; a first pair of 96 um\ :sup:`2` at
+   15 uA a side into 20 kohm gives 4.6 mV (10 samples at tt, schematic) and keeps the
+   lag near 2 ns. The larger pair adds about
+   0.23 pF to v2, so int2's MIM is 0.27 pF and v2 still carries about 0.5 pF.
+
 Loop
 ----
 
@@ -158,11 +169,13 @@ The direct path to v2 was too weak against int2's delay
 Channel
 -------
 
-vcm moves 0.18 mV peak to peak over a counted microsecond (row: 0.1 mV)
-   Not solved. A follower of four units (4 uA, a quarter of the source impedance) was
-   tried against the charge that the int2 and comparator inputs couple into vcm each
-   cycle, and the figure rose to 0.43 mV at tt, so the cause is not that impedance
-   alone. The one-unit follower is kept and the row stays open.
+vcm moves 0.2 to 0.4 mV peak to peak over a counted microsecond (row: 0.1 mV)
+   Not solved. A follower of four units (4 uA, a quarter of the source impedance) made
+   it worse (0.43 mV at tt), and the larger comparator pair raised it from 0.18 to
+   0.31 mV at tt, which points at the comparator: its first stage's tail follows half of
+   v2's swing, and the vcm-side gate (about 0.5 pF) couples that into vcm's 4 pF. The
+   fix in view is a reference follower of the comparator's own, so that vcm carries
+   only int2's input. The one-unit follower is kept and the row stays open.
 
 Integrators 167 mV from vcm after 8 reset cycles from the rails
    The resets tie v1 and v2 to vdump, whose NMOS follower sinks only its 3 uA. The

@@ -8,25 +8,27 @@ XMck1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps
 XMck2n clki clkb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMck2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* first stage tail, twenty units (20 uA): with the 33 kohm loads each stage's pole sits near 400 MHz,
-* so the decision follows v2 about 1.5 ns late (0.15 of a clock period) and the loop keeps its short limit cycles
-XMpt1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=40 L=4 as=11.60 ad=11.60 ps=80.58 pd=80.58
+* first stage tail, thirty units (30 uA): with the 20 kohm loads each stage's pole sits near 300 MHz,
+* so the decision follows v2 about 2 ns late (0.2 of a clock period) and the loop keeps its short limit cycles
+XMpt1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=60 L=4 as=17.4 ad=17.4 ps=120.58 pd=120.58
 
-* first stage input pair, 48 um2 each for offset, lvt for headroom at the lowest vcm
-XMpa1 av v2 tail1 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=3 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XMpa2 ac vcm tail1 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=3 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* first stage input pair, 96 um2 each for offset (about 0.8 mV sigma), lvt for headroom at the lowest vcm
+* 72 um2 gave 5.1 mV at 3 sigma over 10 samples, 48 um2 with the smaller second pair 7.4 mV.
+XMpa1 av v2 tail1 vss sky130_fd_pr__nfet_01v8_lvt W=32 L=3 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XMpa2 ac vcm tail1 vss sky130_fd_pr__nfet_01v8_lvt W=32 L=3 as=9.28 ad=9.28 ps=64.58 pd=64.58
 
-* first stage loads, 33 kohm, gain about 5 at 10 uA a side
+* first stage loads, 20 kohm, gain about 5.7 at 15 uA a side
 * Resistor loads add no threshold mismatch, and I*R over n*UT holds the gain because the bias current goes as UT/R.
-XRa1 vdd av vss sky130_fd_pr__res_high_po w=0.35 l=32
-XRa2 vdd ac vss sky130_fd_pr__res_high_po w=0.35 l=32
+XRa1 vdd av vss sky130_fd_pr__res_high_po w=0.35 l=21
+XRa2 vdd ac vss sky130_fd_pr__res_high_po w=0.35 l=21
 
 * second stage tail, eight units (8 uA), 4 uA a side into 60 kohm
 XMpt2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
-* second stage input pair, small so that it loads the first stage lightly, its offset divided by the first stage gain
-XMpb1 pc av tail2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMpb2 pv ac tail2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* second stage input pair, W/L 4/0.6: its offset (about 3.5 mV) over the first stage's gain adds 0.6 mV,
+* and its gates still load the first stage lightly. W/L 2/0.3 added 1.7 mV and made 3 sigma 7.4 mV.
+XMpb1 pc av tail2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMpb2 pv ac tail2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.6 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * second stage loads, 60 kohm, outputs about 0.3 V under vdd for a fast latch
 XRb1 vdd pc vss sky130_fd_pr__res_high_po w=0.35 l=64

@@ -28,9 +28,9 @@ XMnc2 v2 vbnc sink2 vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 
 XMn1 sink1 mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMn2 sink2 mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* integrating capacitor, 0.41 pF
-* With the comparator input and the wiring, v2 carries about 0.5 pF.
-XCint v2 vss sky130_fd_pr__cap_mim_m3_1 W=14.4 L=14.4
+* integrating capacitor, 0.27 pF
+* The comparator's 96 um2 input pair adds about 0.23 pF, so v2 carries about 0.5 pF with the wiring.
+XCint v2 vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6
 
 * reset inverter, minimum size
 XMrstn rst_b rst_int vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
