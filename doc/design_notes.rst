@@ -2,8 +2,11 @@ Design notes
 ============
 
 Each entry is a failure met while the blocks were designed, with its cause and the fix
-that the design now carries. Figures are from block benches on the schematic at the
-corner named.
+that the design now carries. Figures are from the project's benches on the schematic at
+the corner named, run one bench at one corner with ``signoff sim``. Where an entry cites a
+behavioural loop, that is a small time-stepped simulation of the two integrators, the
+direct path and a sampled comparator with a lag, run while designing and not kept in the
+project; the full model that will replace it is still to be built.
 
 Bias
 ----

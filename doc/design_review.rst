@@ -37,7 +37,7 @@ First review
      - Separate vdump node with its own follower, vcm decoupled by MIM.
      - ``channel`` prints ``vcm_ripple_mv``, held by the row ``vcm_ripple`` (0.1 mV peak
        to peak over a counted microsecond).
-     - yes (row open: 0.16 to 0.18 mV)
+     - yes (row open: 0.22 to 0.37 mV)
    * - DR-3
      - The static model lacked the pair's compression and int1's offset, so the
        transistors at the model's code could read 71.
