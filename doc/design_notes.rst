@@ -47,8 +47,8 @@ Ispan took microseconds to settle after a code change
    4.5 pF of W/L 1.5/20 PMOS gates against about 6 uS. 300 ns after a change from code
    16 to 8 the current was still 190 nA off. Each bit's current is now steered to vdd
    through a second switch when it is off, so the stacks never stop, and the PMOS copies
-   are W/L 0.5/6.67 with short cascodes. Ispan is within 0.4 % of its final value 480 ns
-   after the change, before the counted cycles begin.
+   are W/L 0.5/6.67 with short cascodes. Ispan is within 0.4 % of its final value 580 ns
+   after the change, when the counted cycles begin.
 
 Bits built with nf read 7 % off at ff_hot
    A bit of n units drawn as one device with nf = n gave a largest step of 2.98 % at

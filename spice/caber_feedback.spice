@@ -3,9 +3,8 @@
 * trim unit, five long devices in series
 * W 0.5 a unit, because the ss models fail at W 0.42 L 20 (Pclm negative)
 * 50 um2 of gate a unit at W/L 1/200 keeps 12 nA in strong inversion for monotonic steps
-* A bit of n units is the kit device with m = mult = n, as the kit's own schematics netlist it: n
-* single-finger units whose one mismatch draw the kit divides by sqrt(mult), as the sum of n
-* separate units would have. nf = n would be wrong here: the kit scales its corner shift of Vth
+* A bit of n units is the kit device with m = mult = n: n single-finger units whose one mismatch
+* draw the kit divides by sqrt(mult), as the sum of n separate units would have. nf = n would be wrong here: the kit scales its corner shift of Vth
 * by the device's whole width, so a 36-finger device moved 9 % against a single unit at ff.
 .subckt caber_feedback_unit drain gate vss units=1
 XM1 drain gate a vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -87,7 +86,7 @@ XDUMP4 vdd trim4_b trim4_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 
 
 * reference diode, wide-swing
 * eight copy units, each W/L 0.5/6.67 at 74 nA, near the bias unit's current density so vbpc fits.
-* Small gates keep the dac node near 0.3 pF, so Ispan settles within 0.4 % 480 ns after a code change;
+* Small gates keep the dac node near 0.3 pF, so Ispan is within 0.4 % 580 ns after a code change, when counting begins;
 * W/L 1.5/20 units (4.5 pF on dac) had not settled after 1 us. Their mismatch is taken out by the trim.
 XPREF0 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XPREF1 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
