@@ -3,16 +3,22 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CHANNEL_RUN := build/signoff/caber_read.sim.channel/spec/channel/tt/run.log
 
-.PHONY: all rtl channel logic-bench model-tests signoff test clean
+.PHONY: all rtl channel logic-bench python-packages model-tests signoff test clean
 
 all: rtl
 
-rtl: build/rtl/channel_host.vvp build/rtl/caber_control.vvp build/rtl/logic_tb.vvp
+rtl: build/rtl/channel_host.vvp build/rtl/power_up_host.vvp build/rtl/caber_control.vvp build/rtl/logic_tb.vvp
 
 build/rtl/channel_host.vvp: benches/channel_host.sv rtl/caber_control.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# the same host with reset held 5 us after the supply ramp, then the search and one sense
+build/rtl/power_up_host.vvp: benches/channel_host.sv rtl/caber_control.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -P channel_host.RESET_HOLD=560 -P channel_host.READS=2 -o $@ $^
 
 build/rtl/caber_control.vvp: rtl/caber_control.sv
 	mkdir -p build/rtl
@@ -27,10 +33,17 @@ logic-bench: build/rtl/logic_tb.vvp
 	vvp -n $<
 
 # whole channel at typical: the search, then P and AP of both banks
+# A missed row does not stop this target; rows are judged by make test.
 channel: rtl
-	signoff sim signoff/caber_read.toml channel --corner tt --samples 0
+	@echo "Simulating the whole channel at tt: the start-up search, then P and AP of both banks."
+	@echo "This takes about 5 minutes. The full ngspice log goes to $(CHANNEL_RUN)."
+	@signoff sim signoff/caber_read.toml channel --corner tt --samples 0 > build/channel.log 2>&1 || true
+	@$(PYTHON) benches/channel_table.py $(CHANNEL_RUN) || { tail -20 build/channel.log; exit 1; }
 
-model-tests:
+python-packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+model-tests: python-packages
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl

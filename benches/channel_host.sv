@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module channel_host #(
-    parameter int RESET_HOLD = 100
+    parameter int RESET_HOLD = 100,
+    parameter int READS      = 5
 ) (
     input  logic       clk,
     input  logic       q,
@@ -17,7 +18,7 @@ module channel_host #(
 
   logic       rst_n;
   logic       start;
-  logic [7:0] hold;
+  logic [15:0] hold;
   logic [2:0] phase;
   logic [2:0] reads;
   logic       ready_seen;
@@ -48,11 +49,12 @@ module channel_host #(
   end
 
   // Reset is held after power-up. Each time ready rises the count is strobed, and
-  // the next cell (P 200k, AP 260k, P 100k, AP 130k) is selected and started.
+  // the next cell (P 200k, AP 260k, P 100k, AP 130k) is selected and started, until
+  // READS counts (the search's among them) have been strobed.
   always @(posedge clk) begin
     if (!rst_n) begin
-      hold <= hold + 8'd1;
-      if (hold == RESET_HOLD[7:0]) rst_n <= 1'b1;
+      hold <= hold + 16'd1;
+      if (hold == RESET_HOLD[15:0]) rst_n <= 1'b1;
     end else begin
       start      <= 1'b0;
       ready_seen <= ready;
@@ -70,7 +72,7 @@ module channel_host #(
           phase <= 3'd4;
         end
         3'd4: begin
-          start <= reads < 3'd5;
+          start <= reads < READS[2:0];
           phase <= 3'd0;
         end
         default: phase <= 3'd0;

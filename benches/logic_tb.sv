@@ -41,6 +41,37 @@ module logic_tb;
     q <= #2 integral > 0.0;
   end
 
+  // rst_int moves only on a rising clock edge, falls RESET_CYCLES cycles into a sense and
+  // rises once the last counted decision is taken, except when rst_n aborts a sense.
+  realtime last_rise = -1.0;
+  int reset_edges = 0;
+  int released_edges = 0;
+  int reset_falls = 0;
+
+  always @(posedge clk) begin
+    last_rise = $realtime;
+    if (rst_int && dut.sensing) reset_edges++;
+    if (!rst_int) released_edges++;
+  end
+
+  always @(rst_int) begin
+    if (!rst_n || $isunknown(rst_int)) begin
+      reset_edges = 0;
+      released_edges = 0;
+    end else begin
+      check("rst_int changes only on a rising clock edge", $realtime == last_rise);
+      if (!rst_int) begin
+        reset_falls++;
+        check($sformatf("rst_int falls %0d cycles into a sense", reset_edges), reset_edges == dut.RESET_CYCLES);
+        released_edges = 0;
+      end else begin
+        check($sformatf("rst_int rises %0d cycles after its fall", released_edges),
+              released_edges == dut.WARMUP_CYCLES + dut.COUNT_CYCLES + 1);
+        reset_edges = 0;
+      end
+    end
+  end
+
   task automatic check(input string what, input logic good);
     if (!good) begin
       failures++;
@@ -74,6 +105,15 @@ module logic_tb;
       $display("unknown after reset: count %b trim %b ready %b cal %b rst_int %b", count, trim, ready, cal, rst_int);
     end
   endtask
+
+  // the count of the restore check's sense, and whether a search followed
+  int restore_count;
+  logic searched;
+
+  always @(posedge clk) begin
+    if (dut.state == dut.RESTORE && dut.sense_done) restore_count = dut.last_count;
+    if (dut.state == dut.SEARCH && dut.sensing) searched = 1'b1;
+  end
 
   int result, low, high;
   int best;
@@ -135,6 +175,14 @@ module logic_tb;
     // a stale code is searched again
     power_up(1.25, 1'b1, 5'd0);
     check("stale restored code replaced", trim != 5'd0 && away(count, 74) <= 3);
+
+    // a restored code two counts off is searched again
+    restore_count = -1;
+    searched = 1'b0;
+    power_up(1.0336, 1'b1, 5'd13);
+    check($sformatf("restore case reads 76 (read %0d)", restore_count), restore_count == 76);
+    check("restored code reading 76 searched again", searched && away(count, 74) <= 1);
+    check($sformatf("rst_int fell in every sense (%0d falls)", reset_falls), reset_falls > 20);
 
     $display("bench_failures = %0d", failures);
     $display("reset_unknowns = %0d", unknowns);

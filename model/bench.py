@@ -6,6 +6,7 @@ Run by signoff once for each corner, with the corner's header and the cells' net
 import os
 import pathlib
 import sys
+import tomllib
 
 import numpy as np
 
@@ -21,6 +22,28 @@ PERIOD = 10e-9
 FIRST_RISE = 2e-9
 RESET_CYCLES = 8
 SENSE_CYCLES = 160
+CONFIGURATION = ROOT / "signoff" / "caber_read.toml"
+OFFSET_ROW = "int1_offset_3sigma"
+
+
+def offset_budget_mv(configuration=CONFIGURATION):
+    """The int1 offset that the trim must absorb: the limit of the row on int1's offset."""
+    with open(configuration, "rb") as file:
+        rows = tomllib.load(file).get("spec", [])
+    limits = [row["max"] for row in rows if row.get("name") == OFFSET_ROW and "max" in row]
+    if len(limits) != 1:
+        raise RuntimeError(f"{configuration} has no single row {OFFSET_ROW} with a max")
+    return float(limits[0])
+
+
+def spare_codes(model, offset_mv):
+    """Codes left at the nearer end of 0 to 31 after searching the reference with int1's
+    offset at +offset_mv and at -offset_mv, the fewer of the two."""
+    spare = []
+    for shift in (offset_mv, -offset_mv):
+        code, _ = model.search(REFERENCE_MV + shift)
+        spare.append(min(code, 31 - code))
+    return min(spare)
 
 
 def preamble(title):
@@ -145,7 +168,8 @@ def block_model(folder, supply):
     input_mv = np.arange(start, stop + step / 2, step)
     if pulled.size != input_mv.size:
         raise RuntimeError("the int1 sweep gave the wrong number of points")
-    currents = ngspice.values(ngspice.run(feedback_deck(supply), folder, "feedback_codes"), "fb")
+    expected = [f"{state}{code}" for code in range(32) for state in ("high", "low")]
+    currents = ngspice.values(ngspice.run(feedback_deck(supply), folder, "feedback_codes"), "fb", expected)
     high = np.array([currents[f"high{code}"] for code in range(32)])
     low = np.array([currents[f"low{code}"] for code in range(32)])
     return StaticModel(input_mv, pulled, high - low, -low)
@@ -157,22 +181,25 @@ def simulate(senses, supply, folder, name):
     counts = decisions.sense_counts(time, clock, decision, reset, supply / 2)
     if len(counts) != len(senses):
         raise RuntimeError(f"{name}: {len(counts)} senses found, {len(senses)} run")
+    first_high = decisions.first_high_delays(time, clock, decision, reset, supply / 2)
     released = reset < supply / 2
     margin = min(v1[released].min(), v2[released].min(), supply - v1[released].max(), supply - v2[released].max())
-    return counts, margin
+    return counts, margin, first_high
 
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
+    budget = offset_budget_mv()
     model = block_model(folder, supply)
     model_code, model_reference = model.search(REFERENCE_MV)
     print(f"model_code = {model_code}")
     print(f"model_ref_count = {float(model_reference):.2f}")
+    print(f"spare_codes = {spare_codes(model, budget)}")
 
     # reference at the model's code and both neighbours, the closest kept
     codes = [code for code in (model_code - 1, model_code, model_code + 1) if 0 <= code <= 31]
-    counts, _ = simulate([(1, REFERENCE_MV, code) for code in codes], supply, folder, "reference_senses")
+    counts, _, _ = simulate([(1, REFERENCE_MV, code) for code in codes], supply, folder, "reference_senses")
     distance = [abs(count - TARGET) for count in counts]
     best = min(range(len(codes)), key=lambda index: (distance[index], codes[index] != model_code))
     code = codes[best]
@@ -180,7 +207,8 @@ def main():
     print(f"ref_count = {counts[best]}")
 
     # five levels at the kept code
-    measured, margin = simulate([(0, level, code) for level in LEVELS_MV], supply, folder, "level_senses")
+    measured, margin, first_high = simulate([(0, level, code) for level in LEVELS_MV], supply, folder, "level_senses")
+    print(f"first_high_ns = {first_high[LEVELS_MV.index(0.0)] * 1e9:.1f}")
     modelled = [float(model.count(level, code)) for level in LEVELS_MV]
     for level, count, expected in zip(LEVELS_MV, measured, modelled):
         print(f"count_{level:g}mv = {count}")

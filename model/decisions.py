@@ -22,6 +22,31 @@ def sense_counts(time, clock, decision, reset, threshold):
     The comparator decides on each rising clock edge and the logic takes the decision
     on the falling edge after it. Edges 51 to 150 after the reset falls are counted.
     """
+    counts = []
+    for _, _, taken in _senses(time, clock, decision, reset, threshold):
+        counts.append(int(np.sum(taken[WARMUP:])))
+    return counts
+
+
+def first_high_delays(time, clock, decision, reset, threshold):
+    """For each fall of the integrator reset, the time from that fall to the rising edge
+    whose decision is the first one taken high.
+
+    A sense with no high decision in its 150 edges gets the time to its last edge plus
+    one clock period, so it reads later than any real first decision.
+    """
+    delays = []
+    for release, edges, taken in _senses(time, clock, decision, reset, threshold):
+        high = np.nonzero(taken)[0]
+        if high.size:
+            delays.append(float(edges[high[0]] - release))
+        else:
+            delays.append(float(2 * edges[-1] - edges[-2] - release))
+    return delays
+
+
+def _senses(time, clock, decision, reset, threshold):
+    """(release, its 150 rising edges, the decisions taken on them) for each release."""
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
         raise ValueError("time must be one rising list")
@@ -30,11 +55,9 @@ def sense_counts(time, clock, decision, reset, threshold):
             raise ValueError(f"{name} must be a finite value at every time")
     rises = crossings(time, clock, threshold, True)
     falls = crossings(time, clock, threshold, False)
-    counts = []
     for release in crossings(time, reset, threshold, False):
-        edges = rises[rises > release][WARMUP:WARMUP + DECISIONS]
-        if edges.size < DECISIONS:
+        edges = rises[rises > release][:WARMUP + DECISIONS]
+        if edges.size < WARMUP + DECISIONS or falls.size == 0 or falls[-1] <= edges[-1]:
             raise ValueError(f"the sense released at {release * 1e6:.3f} us ends before its last counted edge")
         takes = falls[np.searchsorted(falls, edges)]
-        counts.append(int(np.sum(np.interp(takes, time, decision) > threshold)))
-    return counts
+        yield release, edges, np.interp(takes, time, decision) > threshold

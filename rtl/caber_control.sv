@@ -3,6 +3,7 @@
 // counts the comparator's decisions over the next 100, so the count is the decimated output.
 // After reset the trim code is found by a 5-step binary search on the reference plus one
 // sense of the neighbouring code, or restored from trim_in and checked by one reference sense.
+// Every output comes straight from a flip-flop, so the integrator reset never glitches.
 `timescale 1ns / 1ps
 
 module caber_control #(
@@ -10,7 +11,7 @@ module caber_control #(
     parameter int WARMUP_CYCLES = 50,
     parameter int COUNT_CYCLES  = 100,
     parameter int TARGET        = 74,
-    parameter int RESTORE_SLACK = 2
+    parameter int RESTORE_SLACK = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -75,6 +76,8 @@ module caber_control #(
   wire  [7:0]  sensed = {1'b0, tally} + {7'd0, counting & q_sample};
   wire         begin_sense;
 
+  // rst_int is registered with the cycle count it belongs to: high while idle and for
+  // the first RESET_CYCLES cycles of a sense, low until the sense ends.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sensing    <= 1'b0;
@@ -82,27 +85,30 @@ module caber_control #(
       tally      <= '0;
       sense_done <= 1'b0;
       last_count <= '0;
+      rst_int    <= 1'b1;
     end else begin
       sense_done <= 1'b0;
       if (!rst_sync) begin
         sensing <= 1'b0;
+        rst_int <= 1'b1;
       end else if (begin_sense) begin
         sensing <= 1'b1;
         cycle   <= '0;
         tally   <= '0;
+        rst_int <= 1'b1;
       end else if (sensing) begin
-        cycle <= cycle + 8'd1;
+        cycle   <= cycle + 8'd1;
+        rst_int <= cycle + 8'd1 < RESET_CYCLES;
         if (counting) tally <= sensed[6:0];
         if (cycle == SENSE_CYCLES[7:0]) begin
           sensing    <= 1'b0;
           sense_done <= 1'b1;
           last_count <= sensed;
+          rst_int    <= 1'b1;
         end
       end
     end
   end
-
-  assign rst_int = !sensing || cycle < RESET_CYCLES;
 
   // sequencer
   function automatic logic [7:0] distance(input logic [7:0] value);

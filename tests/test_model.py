@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import decisions, ngspice, transfer
+from model import bench, decisions, ngspice, transfer
 from model.static import StaticModel, binary_search
 
 GM_NA_PER_MV = 20.7
@@ -140,6 +140,14 @@ def test_echoed_values_are_read_and_missing_ones_fail():
         ngspice.values("nothing here\n", "fb")
 
 
+def test_a_missing_figure_is_named():
+    # the gmin-stepping note once landed on the line of fb_high13
+    text = "fb_high12 = 4.1e+02\nfb_high13 = 435.11Note: Starting dynamic gmin stepping\nfb_high14 = 4.4e+02\n"
+    with pytest.raises(RuntimeError, match="fb_high13"):
+        ngspice.values(text, "fb", ["high12", "high13", "high14"])
+    assert ngspice.values(text, "fb", ["high12", "high14"])["high14"] == 440.0
+
+
 def test_wrdata_table_needs_its_columns(tmp_path):
     path = tmp_path / "data.txt"
     path.write_text("0 1 0 2\n1 3 1 4\n")
@@ -147,3 +155,60 @@ def test_wrdata_table_needs_its_columns(tmp_path):
     assert list(first) == [1, 3] and list(second) == [2, 4]
     with pytest.raises(RuntimeError):
         ngspice.table(path, 3)
+
+
+def test_first_high_decision_is_timed_from_the_release_to_its_rising_edge():
+    highs = np.zeros(160)
+    highs[30] = 1
+    highs[60:] = 1
+    time, clock, decision, reset = sense_waveforms(highs)
+    # release at 202.5 ns, the decision taken at 507 ns belongs to the rising edge at 502 ns
+    assert decisions.first_high_delays(time, clock, decision, reset, 0.9)[0] == pytest.approx(299.5e-9, abs=0.5e-9)
+
+
+def test_first_high_decision_in_a_sense_with_none_reads_past_its_end():
+    time, clock, decision, reset = sense_waveforms(np.zeros(160))
+    # last of 150 edges at 1702 ns, one period more
+    assert decisions.first_high_delays(time, clock, decision, reset, 0.9)[0] == pytest.approx(1509.5e-9, abs=0.5e-9)
+
+
+def test_first_high_decision_refuses_garbled_input():
+    time, clock, decision, reset = sense_waveforms(np.ones(160))
+    with pytest.raises(ValueError):
+        decisions.first_high_delays(time, clock, decision[:-1], reset, 0.9)
+
+
+class FixedSearch:
+    """A model whose search keeps a code that is a straight line in the reference."""
+
+    def __init__(self, slope, offset):
+        self.slope, self.offset = slope, offset
+
+    def search(self, reference_mv):
+        return round(self.slope * reference_mv + self.offset), 74.0
+
+
+def test_spare_codes_take_the_worse_of_both_offset_signs():
+    # +1.5 mV keeps code 25 (6 spare), -1.5 mV keeps 19 (12 spare)
+    assert bench.spare_codes(FixedSearch(2, -10), 1.5) == 6
+    # +1.5 mV keeps code 11 (11 spare), -1.5 mV keeps 5 (5 spare)
+    assert bench.spare_codes(FixedSearch(2, -24), 1.5) == 5
+
+
+def test_spare_codes_of_the_nominal_model():
+    assert bench.spare_codes(linear_model(), 0.0) == 13
+    assert bench.spare_codes(linear_model(scale=0.8), 0.0) == 31 - 25
+
+
+def test_offset_budget_comes_from_the_offset_row(tmp_path):
+    good = tmp_path / "good.toml"
+    good.write_text('[[spec]]\nname = "other"\nmax = 9\n[[spec]]\nname = "int1_offset_3sigma"\nmax = 2.5\n')
+    assert bench.offset_budget_mv(good) == 2.5
+    missing = tmp_path / "missing.toml"
+    missing.write_text('[[spec]]\nname = "other"\nmax = 9\n')
+    with pytest.raises(RuntimeError):
+        bench.offset_budget_mv(missing)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec\n")
+    with pytest.raises(Exception):
+        bench.offset_budget_mv(garbled)
