@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/caber_read.sim.channel/spec/channel/tt/run.log
 
-.PHONY: all rtl channel logic-bench python-packages model-tests signoff test clean
+.PHONY: all rtl channel crossings logic-bench python-packages model-tests signoff test clean
 
 all: rtl
 
@@ -39,6 +39,10 @@ channel: rtl
 	@echo "This takes about 5 minutes. The full ngspice log goes to $(CHANNEL_RUN)."
 	@signoff sim signoff/caber_read.toml channel --corner tt --samples 0 > build/channel.log 2>&1 || true
 	@$(PYTHON) benches/channel_table.py $(CHANNEL_RUN) || { tail -20 build/channel.log; exit 1; }
+
+# block benches at the crossings of supply, temperature and the passives' corners, outside CI
+crossings: rtl
+	bash crossings/run.sh
 
 python-packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

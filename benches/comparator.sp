@@ -16,9 +16,9 @@ Cqb qb 0 5f
 Vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 Rclk clk_src clk 500
 
-* v2 fed like int2's output, its 0.27 pF MIM behind 10 Mohm, about 0.5 pF with the comparator input
+* v2 fed like int2's output, its 0.5 pF MIM behind 10 Mohm
 * The source leads the wanted ramp by 20 mV (5 us times 4 mV/us), so v2 itself ramps from -5 mV to +5 mV around vcm and back.
-XCv2 v2 0 sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6
+XCv2 v2 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 Rv2 v2src v2 10Meg
 Bv2 v2src 0 v = v(vcm) + {center} + {ramp}*pwl(time, 0, -5m, 0.3u, -5m, 0.3001u, 15m, 2.8u, 25m, 2.8001u, 5m, 3.1u, 5m, 3.1001u, -15m, 5.6u, -25m, 5.6001u, -5m)
 + + {coarse}*pwl(time, 0, -20m, 0.3u, -20m, 0.3001u, 80m, 2.3u, 120m)

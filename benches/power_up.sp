@@ -56,7 +56,7 @@ Btrim trim 0 V = (v(trim4) * 16 + v(trim3) * 8 + v(trim2) * 4 + v(trim1) * 2 + v
 save count trim strobe ready rst_int v(vdd) xchannel.v1 xchannel.v2
 tran 1n 17.3u 0 1n
 
-let half = {vdd} / 2
+let half = v(vdd)[length(time) - 1] / 2
 meas tran supply_valid when v(vdd)=1.5 rise=1
 meas tran search_release when v(rst_int)=$&half fall=1
 meas tran search_done when v(ready)=$&half rise=1

@@ -2,17 +2,17 @@
 
 .subckt caber_int2 vdd vss v1 vcm vrst rst_int v2 vbp vbpc vbn vbnc
 
-* tail, one unit sink
-XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* tail, 1.5 unit sinks, so that gm2 drives 0.5 pF of MIM and the comparator's 0.23 pF at about 3.3 MHz
+XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=4 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * input pair
 * Wide, so that it runs in weak inversion with a low Vgs and the tail keeps 0.25 V at the lowest vcm, and L=2 for output resistance.
 XMin1 fold1 v1 tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XMin2 fold2 vcm tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
-* folding sources, one unit each, low current for a high fold impedance
-XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* folding sources, 1.25 units each: the pair's 0.75 uA plus 0.5 uA for each cascode branch
+XMsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * PMOS cascodes
 * W/L 8/2: their gate capacitance at the fold nodes against 15 uS of cascode gm sets int2's excess delay,
@@ -28,9 +28,9 @@ XMnc2 v2 vbnc sink2 vss sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 
 XMn1 sink1 mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMn2 sink2 mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* integrating capacitor, 0.27 pF
-* The comparator's 96 um2 input pair adds about 0.23 pF, so v2 carries about 0.5 pF with the wiring.
-XCint v2 vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6
+* integrating capacitor, 0.5 pF
+* The comparator's 96 um2 input pair adds about 0.23 pF on v2, which gm2 is sized to drive as well.
+XCint v2 vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 * reset inverter, minimum size
 XMrstn rst_b rst_int vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
