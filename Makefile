@@ -5,11 +5,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/caber_read.sim.channel/spec/channel/tt/run.log
 
-.PHONY: all rtl channel crossings logic-bench python-packages model-tests signoff test clean
+.PHONY: all rtl channel crossings idle-sense logic-bench python-packages model-tests signoff test clean
 
 all: rtl
 
-rtl: build/rtl/channel_host.vvp build/rtl/power_up_host.vvp build/rtl/caber_control.vvp build/rtl/logic_tb.vvp
+rtl: build/rtl/channel_host.vvp build/rtl/power_up_host.vvp build/rtl/idle_host.vvp build/rtl/caber_control.vvp build/rtl/logic_tb.vvp
 
 build/rtl/channel_host.vvp: benches/channel_host.sv rtl/caber_control.sv
 	mkdir -p build/rtl
@@ -19,6 +19,11 @@ build/rtl/channel_host.vvp: benches/channel_host.sv rtl/caber_control.sv
 build/rtl/power_up_host.vvp: benches/channel_host.sv rtl/caber_control.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -P channel_host.RESET_HOLD=560 -P channel_host.READS=2 -o $@ $^
+
+# P 200k after the search, then again after 20 us of idle
+build/rtl/idle_host.vvp: benches/channel_host.sv rtl/caber_control.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -P channel_host.READS=3 -P channel_host.STEP_CELLS=0 -P channel_host.IDLE_CYCLES=2000 -o $@ $^
 
 build/rtl/caber_control.vvp: rtl/caber_control.sv
 	mkdir -p build/rtl
@@ -42,7 +47,12 @@ channel: rtl
 
 # block benches at the crossings of supply, temperature and the passives' corners, outside CI
 crossings: rtl
-	bash crossings/run.sh
+	bash records/crossings.sh
+
+# P 200k after a short gap and after 20 us of idle, in four mismatch samples, outside CI
+idle-sense: rtl
+	signoff sim records/caber_records.toml idle_sense --corner tt --samples 4 > build/idle_sense.txt 2>&1 || true
+	grep -h "idle_sense" build/idle_sense.txt
 
 python-packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -2,8 +2,10 @@
 `timescale 1ns / 1ps
 
 module channel_host #(
-    parameter int RESET_HOLD = 100,
-    parameter int READS      = 5
+    parameter int RESET_HOLD  = 100,
+    parameter int READS       = 5,
+    parameter int STEP_CELLS  = 1,
+    parameter int IDLE_CYCLES = 0
 ) (
     input  logic       clk,
     input  logic       q,
@@ -19,6 +21,7 @@ module channel_host #(
   logic       rst_n;
   logic       start;
   logic [15:0] hold;
+  logic [15:0] idle;
   logic [2:0] phase;
   logic [2:0] reads;
   logic       ready_seen;
@@ -39,6 +42,7 @@ module channel_host #(
 
   initial begin
     hold        = '0;
+    idle        = '0;
     rst_n       = 1'b0;
     start       = 1'b0;
     cell_select = 2'd0;
@@ -50,7 +54,8 @@ module channel_host #(
 
   // Reset is held after power-up. Each time ready rises the count is strobed, and
   // the next cell (P 200k, AP 260k, P 100k, AP 130k) is selected and started, until
-  // READS counts (the search's among them) have been strobed.
+  // READS counts (the search's among them) have been strobed. Without STEP_CELLS the
+  // cell stays P 200k, and the last sense waits IDLE_CYCLES before its start.
   always @(posedge clk) begin
     if (!rst_n) begin
       hold <= hold + 16'd1;
@@ -68,12 +73,16 @@ module channel_host #(
         end
         3'd3: begin
           strobe <= 1'b0;
-          if (reads > 3'd1 && reads < 3'd5) cell_select <= cell_select + 2'd1;
+          if (STEP_CELLS != 0 && reads > 3'd1 && reads < 3'd5) cell_select <= cell_select + 2'd1;
+          idle  <= '0;
           phase <= 3'd4;
         end
         3'd4: begin
-          start <= reads < READS[2:0];
-          phase <= 3'd0;
+          idle <= idle + 16'd1;
+          if (reads + 3'd1 < READS[2:0] || idle >= IDLE_CYCLES[15:0]) begin
+            start <= reads < READS[2:0];
+            phase <= 3'd0;
+          end
         end
         default: phase <= 3'd0;
       endcase

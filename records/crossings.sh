@@ -11,7 +11,7 @@ mkdir -p "$out"
 for bench in $benches; do
   (
     for corner in $corners; do
-      signoff sim crossings/caber_crossings.toml "$bench" --corner "$corner" --samples 0 \
+      signoff sim records/caber_records.toml "$bench" --corner "$corner" --samples 0 \
         > "$out/$bench.$corner.txt" 2>&1
       echo "$?" > "$out/$bench.$corner.status"
     done
