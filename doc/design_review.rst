@@ -5,7 +5,8 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
 cases by hand and ran no simulation. Each finding is listed with its failing case, its
 severity, the fix that the design carries and the test or run that covers it. "Exists"
 says whether that test is in the project now. A second reading of the plan found the
-cases SR-1 to SR-4, which follow the first table.
+cases SR-1 to SR-4, which follow the first table. The first whole channel was reviewed
+in turn (CR-1 to CR-11, the last table).
 
 First review
 ------------
@@ -120,8 +121,9 @@ First review
      - An offset of -2 mV puts 0 mV at count 0.9 after the one-point trim.
      - minor
      - int1 offset at most 1.5 mV at 3 sigma.
-     - Row ``int1_offset`` over 30 samples.
-     - yes
+     - Row ``int1_offset_3sigma`` over 30 samples (CR-2, CR-10). The locked ``int1_offset``
+       row only prints the sigma.
+     - @DR14@
    * - DR-15
      - The search could start before the bias settles.
      - minor
