@@ -14,6 +14,17 @@ XM4 c gate d vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 m={units} mult={units} as=0.
 XM5 d gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends caber_feedback_unit
 
+* reference stack, the unit's five devices at L 4
+* At L 4 a stack carries about 4.3 times the unit's current on 1/25 of its gate, so a diode of them charges
+* in under 1 us. The ratio moves with the corner (3.9 at ss_cold, 4.6 at ff_hot), which the trim takes out.
+.subckt caber_feedback_reference drain gate vss units=1
+XM1 drain gate a vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM2 a gate b vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM3 b gate c vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM4 c gate d vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM5 d gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+.ends caber_feedback_reference
+
 .subckt caber_feedback vdd vss v1 v2 vdump q qb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc
 
 * trim buffers
@@ -40,11 +51,44 @@ XBUF4P2 trim4_on trim4_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218
 XBUF4N2 trim4_on trim4_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim unit bias
-* about 0.12 uA into ten units, so 12 nA a unit
-* W/L 1.95/16 with its cascode, near the bias unit's density. A minimum-width source at L 4 lost 20 % at ss_cold
-XREFP reference_cascode vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.95 L=16 as=0.5655 ad=0.5655 ps=4.48 pd=4.48
-XREFPC unit_gate vbpc reference_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=1.95 L=4 as=0.5655 ad=0.5655 ps=4.48 pd=4.48
-XDIODE unit_gate unit_gate vss caber_feedback_unit units=10
+* The unit gates carry about 20 pF, which the reference current alone took about 100 us to charge.
+* A follower drives them, its gate one matched Vgs above a diode of reference stacks.
+* W 3.95 near the bias unit puts Ispan near 518 nA at code 13; uncascoded for headroom at ss_cold
+XREFP reference_gate vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.95 L=4 as=1.1455 ad=1.1455 ps=8.48 pd=8.48
+* level shift, at the follower's current density
+XLEVEL reference_gate reference_gate reference vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XREFERENCE reference reference vss caber_feedback_reference units=21
+
+* unit gate follower
+* Its load is a copy of the reference diode and two bias units, about 3 uA at three times the level
+* shift's width. The two units pull the gates back down after the start-up boost.
+XFOLLOWER vdd reference_gate unit_gate vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+XDIODE unit_gate unit_gate vss caber_feedback_reference units=21
+XPULLC0 unit_gate vbnc pull_cascode0 vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPULL0 pull_cascode0 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPULLC1 unit_gate vbnc pull_cascode1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPULL1 pull_cascode1 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* start-up boost
+* A unit's channel fills through its own 12 nA, about 4 us after a step of its gate. While start is high,
+* 3 uA more in the reference lifts the unit gates by about 0.14 V and the channels fill several times
+* faster. A unit at L 14 fills in about half the time and then pulls start low, before the units overfill.
+* At rest the replica's 17 nA holds start low against the 7 nA load, so the boost stays off.
+XREPLICA1 start unit_gate replica1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=14 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XREPLICA2 replica1 unit_gate replica2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=14 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XREPLICA3 replica2 unit_gate replica3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=14 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XREPLICA4 replica3 unit_gate replica4 vss sky130_fd_pr__nfet_01v8 W=0.5 L=14 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XREPLICA5 replica4 unit_gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=14 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* three in series, because the lvt model stops at L 20
+XSTARTLOAD0 start vbp start_load1 vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSTARTLOAD1 start_load1 vbp start_load2 vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSTARTLOAD2 start_load2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* minimum size
+XSTARTP start_b start vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSTARTN start_b start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* three bias units
+XBOOST boost vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XBOOSTSWITCH reference_gate start_b boost vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * fixed part, 36 units
 XFIXED dac unit_gate vss caber_feedback_unit units=36
