@@ -55,8 +55,9 @@ XBUF4N2 trim4_on trim4_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218
 * A follower drives them, its gate one matched Vgs above a diode of reference stacks.
 * W 3.95 near the bias unit puts Ispan near 518 nA at code 13; uncascoded for headroom at ss_cold
 XREFP reference_gate vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.95 L=4 as=1.1455 ad=1.1455 ps=8.48 pd=8.48
-* level shift, at the follower's current density
+* level shift, at the follower's current density, L 2 against drain-induced offset
 XLEVEL reference_gate reference_gate reference vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* 21 stacks at 1 uA sit near the units' gate voltage at 12 nA
 XREFERENCE reference reference vss caber_feedback_reference units=21
 
 * unit gate follower
@@ -88,6 +89,7 @@ XSTARTP start_b start vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad
 XSTARTN start_b start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * three bias units
 XBOOST boost vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* minimum width, fully off at rest with its gate at vdd
 XBOOSTSWITCH reference_gate start_b boost vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * fixed part, 36 units
