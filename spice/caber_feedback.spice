@@ -157,10 +157,12 @@ XSPAN6 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.14
 XSPANC span vbpc span_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=2.6 L=1.25 as=0.754 ad=0.754 ps=5.78 pd=5.78
 
 * I2 source
-* W 1.95 sets I2/Ispan near 0.5, found by simulation because the copy units are not linear in W.
-* The direct path to v2 at half of Ispan keeps the loop out of long limit cycles with int2's excess delay of about 9 ns.
-XSECOND second_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.95 L=6.67 as=0.5655 ad=0.5655 ps=4.48 pd=4.48
-XSECONDC second vbpc second_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=1.55 L=1.25 as=0.4495 ad=0.4495 ps=3.68 pd=3.68
+* W 3.2 sets I2/Ispan near 0.79, found by simulation because the copy units are not linear in W.
+* I2 keeps its ratio to gm2 that the channel was tuned with: half of Ispan kept the loop out of long
+* limit cycles with int2's excess delay of about 9 ns, and gm2 has since risen 1.57 times for 0.5 pF of MIM.
+XSECOND second_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.2 L=6.67 as=0.928 ad=0.928 ps=6.98 pd=6.98
+* cascode at the copy's density
+XSECONDC second vbpc second_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=2.55 L=1.25 as=0.7395 ad=0.7395 ps=6.68 pd=6.68
 
 * Ispan/10 sink
 * W/L 0.42/7.85 copies Ispan/10 into a wide-swing NMOS diode
