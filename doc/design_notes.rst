@@ -62,6 +62,38 @@ Copy ratios a few percent off
    PMOS copies of other widths do not carry the same current per micrometre. The I2 and
    Ispan/10 copy sizes were set by simulation (W = 1.95 um, and W/L = 0.42/7.85).
 
+Ispan took about 100 us to start after power-up
+   The unit gates carry about 20 pF, and only the 0.12 uA of the reference source charged
+   them, so the search would have run on no feedback at all. A follower now drives the unit
+   gates, its gate one matched Vgs above a diode of 21 short (L = 4 um) copies of the unit
+   stack, which charges in under 1 us. The short stacks move against the units with the
+   corner (4.3 times a unit's current at tt, 3.9 at ss_cold, 4.6 at ff_hot), which the trim
+   takes out, and the codes at the corners came closer together (8 to 17).
+
+The gate was up in 1 us but Ispan took 6.7 us
+   The channels of five L = 20 um devices fill only through the unit's own 12 nA, about 4 us
+   after a step of the gate. While a node start is high, three bias units more go into the
+   reference and lift the unit gates about 0.14 V, and the channels fill several times
+   faster. Ispan settles within 2 % in 2.6 to 4.4 us over the corners.
+
+The boost overshot Ispan by about 200 %
+   It was ended by a copy of Ispan, which appears only once the channels hold the lifted
+   gate's charge, so the boost ran about 1 us too long. A replica unit at L = 14 um fills in
+   half the time and ends the boost first. A replica stack as its threshold sink had the
+   same slow fill and started the boost late, so the replica pulls down against a PMOS load
+   from vbp instead.
+
+The boost regulated instead of switching
+   Against a 22 nA load the replica carried less than the load, and the start node settled
+   half on with its inverter drawing 20 uA. The load is three lvt W/L 0.42/20 devices in
+   series (7 nA), two to three times under the replica at every corner. The lvt PMOS model
+   stops at L = 20 um, hence the series devices.
+
+The unit gates came back slowly after the boost
+   With only the diode copy as its load the follower let the gates fall with a time constant
+   near 0.8 us, and they sagged about 10 mV under the channels' charging current. Two
+   cascoded bias units and 3 uA in the follower fixed it.
+
 First integrator
 ----------------
 
@@ -122,6 +154,14 @@ The comparator cut fu2 from 3.4 to 2.9 MHz
    Its first stage put about 0.09 pF on v2 against int2's 0.415 pF MIM. The comparator's
    later 96 um\ :sup:`2` pair puts about 0.23 pF there (fu2 fell to 2.5 MHz at tt), so
    the MIM is now 0.27 pF and v2 again carries about 0.5 pF (fu2 3.1 MHz at tt).
+
+int2 on 0.27 pF ran at 6.7 MHz on its own capacitor
+   The comparator's input gate had been counted as 0.23 pF of int2's capacitor, and that
+   gate is nonlinear and moves with corner and bias. int2 now has 0.5 pF of MIM of its own,
+   and its tail is 1.5 units so that gm2 drives the MIM and the comparator's input together
+   at 3.36 MHz at tt (2.67 at ss_cold, 4.21 at ff_hot). gm2 rose 1.57 times, so I2 rose to
+   0.79 of Ispan with it, which keeps the loop's ratio of direct to integrated path. The
+   channel at tt then read the same counts as before (reference 74, P 200k 48, AP 260k 39).
 
 int2_ac servo gave a wrong gain
    Its E source was referenced to vcm and disturbed it. It is referenced to ground.
