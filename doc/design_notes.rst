@@ -125,6 +125,39 @@ lvt input pair in triode at ff_hot
 Minimum lvt reset switch left v1 125 mV off after 80 ns at ss_cold
    The switch is NMOS W = 2 um and PMOS W = 4 um.
 
+Offset 1.27 mV sigma over 30 samples (budget: 1.5 mV at 3 sigma)
+   Each device's offset sensitivity, times the kit's mismatch sigma, named the lvt mirror
+   (0.66 mV a device, because lvt threshold mismatch is about twice the standard device's)
+   and the 102 um\ :sup:`2` pair (0.58 mV) first, with the 0.35 um wide sink resistors and the
+   sinks after them. A 440 um\ :sup:`2` pair with 15 kohm source resistors, an 8/16 mirror
+   in strong inversion, 32/4 sinks and 2 um wide resistors dropping 0.3 V bring it to
+   0.53 mV sigma. The far end of three sigma about the mean is still -1.70 mV, so the row
+   stays open (three attempts, listed in the pending file).
+
+A larger pair cost phase margin
+   The pair's gate-to-drain charge puts a right-half-plane zero near 10 MHz, and doubling
+   its area cost about 10 degrees. A wide, short pair in weak inversion with source
+   resistors and fingered drains costs the least for its area (about 2 degrees at ff_hot
+   for each 100 um\ :sup:`2` more).
+
+A larger mirror cost phase margin
+   Its pole fell to about 5 MHz. About 5 pF of gate on the tail holds the tail still above
+   1 MHz, so the signal reaches v1 through foldb alone there and the mirror drops out of
+   the phase margin (64.9 to 68.2 degrees over the corners). int1's fu falls to 1.7 to
+   3.2 MHz with it, while gm1 at low frequency, which sets the count, is unchanged.
+
+Compression 1.19 % at ss_cold with the pair at 1.3 uA
+   The pair stays at 1.8 uA a side and the source resistors cut its gm instead.
+
+Noise 83 uV with a slow 5/12 mirror
+   Above the mirror pole the bias noise that both branches share was no longer cancelled at
+   v1. Wider sinks (32/4) brought it back to 74 to 77 uV.
+
+The cascode-resistor fault no longer failed the gain row
+   With 0.3 V of degeneration a sink keeps a high impedance even in triode, and the short
+   XRcas left 67 to 68 dB. Sinks of W/L 8 put their gate low against the cascodes', so the
+   short resistor drives them deep into triode and the gain falls to 62 to 64 dB.
+
 Noise analysis returned no data
    A ``save`` list set before ``.noise`` left out the noise vectors. The bench runs
    ``.noise`` before it sets ``save``.
