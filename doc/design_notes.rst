@@ -153,10 +153,10 @@ Noise 83 uV with a slow 5/12 mirror
    Above the mirror pole the bias noise that both branches share was no longer cancelled at
    v1. Wider sinks (32/4) brought it back to 74 to 77 uV.
 
-The cascode-resistor fault no longer failed the gain row
-   With 0.3 V of degeneration a sink keeps a high impedance even in triode, and the short
-   XRcas left 67 to 68 dB. Sinks of W/L 8 put their gate low against the cascodes', so the
-   short resistor drives them deep into triode and the gain falls to 62 to 64 dB.
+The cascode-resistor fault left 67 to 68 dB with 16/8 sinks
+   With 0.3 V of degeneration a sink keeps a high impedance even in triode. The 32/4 sinks
+   that the noise asked for sit at a lower gate voltage, so the short XRcas drives them
+   deep into triode and the planted fault takes the gain to 62 to 64 dB.
 
 Noise analysis returned no data
    A ``save`` list set before ``.noise`` left out the noise vectors. The bench runs
