@@ -88,29 +88,60 @@ XR5H bottom7 bottom8 vss sky130_fd_pr__res_high_po w=0.35 l=125
 XR5I bottom8 bottom9 vss sky130_fd_pr__res_high_po w=0.35 l=125
 XR5J bottom9 stack vss sky130_fd_pr__res_high_po w=0.35 l=125
 * half a follower unit at the divider's 0.4 uA, the followers' current density
-XD2 stack stack diode vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XD1 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD2 stack stack diode vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD1 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * wire load estimate
 CTAP tap vss 5f
 
-* vcm follower
-* lvt, W/L 2 near weak inversion keeps Vgs low for the 1.62 V corner
-XF1 vdd tap vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* unit sink
-XF1S vcm vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* tap decoupling
+* vcm's buffer takes the tap itself. vdump's buffer takes it through 116 kohm and a MIM of its own, because
+* the follower gates carry vdump's decision-rate swing back, and it would reach vcm through a shared tap.
+XC3 tap vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+
+* vcm buffer
+* Class AB at 2 uA, so that it sinks the comparator's kickback as well as it sources.
+* replica: a follower unit and a PMOS diode on a unit sink put the PMOS gate one Vsg under the output level
+XVRN vdd tap vcm_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XVRN2 vdd tap vcm_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XVRP vcm_pgate vcm_pgate vcm_replica vcm_replica sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XVRP2 vcm_pgate vcm_pgate vcm_replica vcm_replica sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XVRS vcm_pgate vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XVRS2 vcm_pgate vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* output pair, two units a side
+XVNA vdd tap vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XVNB vdd tap vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XVPA vss vcm_pgate vcm vcm sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XVPB vss vcm_pgate vcm vcm sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * 4 pF holds vcm against comparator kickback
 XC1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
 
-* vdump follower
-* Three follower units on three unit sinks match vcm when nothing is dumped, and the 3 uA leaves room
-* to sink the dumped feedback and reset currents. vdump rises about 10 mV at 0.6 uA dumped.
-XF2A vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XF2B vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XF2C vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XF2SA vdump vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XF2SB vdump vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XF2SC vdump vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* vdump buffer
+* The same class-AB buffer at 6 uA. It must hold vdump within 2 mV of vcm with about 0.8 uA dumped into it,
+* and take the rail charge of both integrators within the 8 reset cycles.
+XDRN vdd tap vdump_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDRN2 vdd tap vdump_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDRP vdump_pgate vdump_pgate vdump_replica vdump_replica sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XDRP2 vdump_pgate vdump_pgate vdump_replica vdump_replica sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XDRS vdump_pgate vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XDRS2 vdump_pgate vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* output pair, six units a side
+XDNA vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDNB vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDNC vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDND vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDNE vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDNF vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDNG vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDNH vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDPA vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XDPB vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XDPC vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XDPD vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XDPE vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XDPF vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XDPG vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XDPH vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * 1 pF smooths the steps of dumped current
-XC2 vdump vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XC2 vdump vss sky130_fd_pr__cap_mim_m3_1 W=54.8 L=54.8
 
 .ends caber_bias
