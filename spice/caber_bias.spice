@@ -87,27 +87,30 @@ XR5G bottom6 bottom7 vss sky130_fd_pr__res_high_po w=0.35 l=125
 XR5H bottom7 bottom8 vss sky130_fd_pr__res_high_po w=0.35 l=125
 XR5I bottom8 bottom9 vss sky130_fd_pr__res_high_po w=0.35 l=125
 XR5J bottom9 stack vss sky130_fd_pr__res_high_po w=0.35 l=125
-* half a follower unit at the divider's 0.4 uA, the followers' current density
+* half a follower unit at the divider's 0.4 uA, near the followers' current density
 XD2 stack stack diode vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XD1 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * wire load estimate
 CTAP tap vss 5f
 
-* tap decoupling
-* vcm's buffer takes the tap itself. vdump's buffer takes it through 116 kohm and a MIM of its own, because
-* the follower gates carry vdump's decision-rate swing back, and it would reach vcm through a shared tap.
+* tap decoupling, 1 pF
+* Both buffers hang on one tap. A rail reset throws the vdump followers' gate charge onto the tap, and with a
+* shared tap vcm moves with vdump, so the integrators still settle onto vcm. A tap of its own for vdump
+* held vdump 5 to 9 mV off vcm after 8 reset cycles.
 XC3 tap vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
 * vcm buffer
-* Class AB at 2 uA, so that it sinks the comparator's kickback as well as it sources.
-* replica: a follower unit and a PMOS diode on a unit sink put the PMOS gate one Vsg under the output level
+* Class-AB source followers, two units a side, so that vcm sinks the comparator's kickback as well as it sources.
+* A follower and a PMOS diode on a two-unit sink put the PMOS gate one Vsg under the tap's follower level.
+* The PMOS wells sit on their sources, because at 0.8 V of body bias the PMOS gate had no room left at ss_cold.
+* Small L keeps the gate charge low. It also lets the output pair run at about 1.6 times its replica current.
 XVRN vdd tap vcm_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XVRN2 vdd tap vcm_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XVRP vcm_pgate vcm_pgate vcm_replica vcm_replica sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XVRP2 vcm_pgate vcm_pgate vcm_replica vcm_replica sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XVRS vcm_pgate vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XVRS2 vcm_pgate vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* output pair, two units a side
+* output pair
 XVNA vdd tap vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XVNB vdd tap vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XVPA vss vcm_pgate vcm vcm sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -116,15 +119,15 @@ XVPB vss vcm_pgate vcm vcm sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.3
 XC1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
 
 * vdump buffer
-* The same class-AB buffer at 6 uA. It must hold vdump within 2 mV of vcm with about 0.8 uA dumped into it,
-* and take the rail charge of both integrators within the 8 reset cycles.
+* The same buffer with eight units a side.
+* The PMOS gate carries no MIM. Its wells sit on vdump, and a held gate took longer to recover after a reset.
 XDRN vdd tap vdump_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XDRN2 vdd tap vdump_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XDRP vdump_pgate vdump_pgate vdump_replica vdump_replica sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XDRP2 vdump_pgate vdump_pgate vdump_replica vdump_replica sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XDRS vdump_pgate vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XDRS2 vdump_pgate vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* output pair, six units a side
+* output pair
 XDNA vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XDNB vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XDNC vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -141,7 +144,11 @@ XDPE vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 
 XDPF vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XDPG vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XDPH vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* 1 pF smooths the steps of dumped current
+* half-unit sink
+* Ispan and I2 always end up in vdump during reset, so this takes about 0.5 uA of them off the buffer
+* and centres its error over the 0.4 uA drawn to 0.8 uA dumped.
+XDK vdump vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 6 pF slows vdump to about vcm's pace, so the two move together after a rail reset
 XC2 vdump vss sky130_fd_pr__cap_mim_m3_1 W=54.8 L=54.8
 
 .ends caber_bias

@@ -15,7 +15,14 @@ XMpt1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=60 L=4 as=17.4 ad=17.4 ps=120.
 * first stage input pair, 96 um2 each for offset (about 0.8 mV sigma), lvt for headroom at the lowest vcm
 * 72 um2 gave 5.1 mV at 3 sigma over 10 samples, 48 um2 with the smaller second pair 7.4 mV.
 XMpa1 av v2 tail1 vss sky130_fd_pr__nfet_01v8_lvt W=32 L=3 as=9.28 ad=9.28 ps=64.58 pd=64.58
-XMpa2 ac vcm tail1 vss sky130_fd_pr__nfet_01v8_lvt W=32 L=3 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XMpa2 ac reference tail1 vss sky130_fd_pr__nfet_01v8_lvt W=32 L=3 as=9.28 ad=9.28 ps=64.58 pd=64.58
+
+* reference filter, 50 kohm and 4 pF
+* The tail follows about half of v2's swing and this gate carries it back. The filter keeps it on the
+* reference node and off vcm, which is int2's reference too. It carries no current, so it adds no offset.
+* The decision kick also settles here more slowly, which raised the hysteresis at v2 to about 0.08 mV.
+XRref vcm reference vss sky130_fd_pr__res_high_po w=0.35 l=54
+XCref reference vss sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
 
 * first stage loads, 20 kohm, gain about 5.7 at 15 uA a side
 * Resistor loads add no threshold mismatch, and I*R over n*UT holds the gain because the bias current goes as UT/R.
