@@ -100,10 +100,12 @@ CTAP tap vss 5f
 XC3 tap vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
 * vcm buffer
-* Class-AB source followers, two units a side, so that vcm sinks the comparator's kickback as well as it sources.
+* Class-AB source followers, two units a side, so that vcm sinks as well as it sources.
 * A follower and a PMOS diode on a two-unit sink put the PMOS gate one Vsg under the tap's follower level.
 * The PMOS wells sit on their sources, because at 0.8 V of body bias the PMOS gate had no room left at ss_cold.
-* Small L keeps the gate charge low. It also lets the output pair run at about 1.6 times its replica current.
+* Units are W/L 8 (NMOS) and 23 (PMOS) for a high gm/Id, at short L to keep the gate charge low. The short
+* PMOS lets the output pair run at 1.3 to 2.1 times the replica current over the corners.
+* The replica runs at two units, so that the PMOS gate settles within a few ns after a rail reset.
 XVRN vdd tap vcm_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XVRN2 vdd tap vcm_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XVRP vcm_pgate vcm_pgate vcm_replica vcm_replica sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -115,11 +117,11 @@ XVNA vdd tap vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.
 XVNB vdd tap vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XVPA vss vcm_pgate vcm vcm sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XVPB vss vcm_pgate vcm vcm sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* 4 pF holds vcm against comparator kickback
+* 4 pF against the swing that int2's input gate carries back
 XC1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
 
 * vdump buffer
-* The same buffer with eight units a side.
+* The same buffer with eight units a side holds vdump within 2 mV of vcm from 0.4 uA drawn to 0.8 uA dumped.
 * The PMOS gate carries no MIM. Its wells sit on vdump, and a held gate took longer to recover after a reset.
 XDRN vdd tap vdump_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XDRN2 vdd tap vdump_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
