@@ -33,6 +33,47 @@ A zero-current state between the cascode replicas
    Cascoding one replica's feed with the other's gate let both stay off. The vbnc replica
    is fed by an uncascoded unit source from the core.
 
+vdump sat 10 mV above vcm and the rail charge lifted it 160 mV
+   Three NMOS followers on unit sinks source well but sink only 3 uA, and during reset
+   vdump carries the dumped Ispan and I2 as well as int1's and int2's output currents.
+   vcm and vdump now come from class-AB source-follower pairs (NMOS and PMOS lvt, two units
+   a side for vcm and eight for vdump), whose PMOS gates are set by an NMOS follower and a
+   PMOS diode on a two-unit sink, so both buffers sit at the same level by construction.
+   vdump holds within 2 mV of vcm from 0.4 uA drawn to 0.8 uA dumped, and a half-unit sink
+   takes the Ispan and I2 that always reach vdump during reset.
+
+Large buffer devices made the reset recovery worse
+   Devices of 16 to 48 um\ :sup:`2` with MIM on the PMOS gate gave -39 and +121 mV in
+   reset_recovery at tt. From the rails the buffer runs deep in strong inversion, and its
+   gate charge pumped the PMOS gate and the tap by tens of millivolts, which took hundreds
+   of nanoseconds to recover. Short units of small area, no MIM on the PMOS gate and
+   replicas at two units settle within a few nanoseconds.
+
+The PMOS gate had no headroom at ss_cold
+   With the PMOS wells at vdd the gate sat at 0.03 V. The wells sit on the sources.
+
+vdump on a tap of its own stayed 6 to 9 mV off vcm
+   The followers' gate charge left their own decoupled tap about 5 mV high for
+   microseconds. Both buffers share one tap with 1 pF, so vcm moves with vdump, and 6 pF
+   on vdump slows it to vcm's pace. A twin reference for vdump (diode level shifts from a
+   copy of the vcm buffer) gave 3 to 5 mV of static offset from drain-induced barrier
+   lowering and was dropped.
+
+vcm ripple stayed near 0.28 mV with the bias alone
+   Even 16 pF on vcm left 0.078 mV at tt, because the comparator's vcm-side input gate
+   carried most of the ripple: its tail follows about half of v2's swing. The comparator now
+   sees vcm through 50 kohm and 4 pF, which keeps that swing on its own reference node.
+   The filter carries no current, so it adds no offset, but the decision's kick settles
+   there more slowly and the hysteresis at v2 rose from about 0.01 to 0.08 mV (row:
+   0.2 mV). A follower in its place would shift the threshold by a Vgs that v2's side does
+   not have.
+
+The bias draws 27 uA at tt, up from 10.5 uA
+   The vdump output pair carries about 13 uA. In weak inversion it takes about 8 uA to hold
+   2 mV at 0.8 uA, and the short PMOS runs the output pairs at 1.3 to 2.1 times their
+   replica current. It was left there because the reset recovery has only 0.5 mV to spare
+   at ss_cold.
+
 Feedback
 --------
 
@@ -186,7 +227,8 @@ Phase margin 58 degrees at ff_hot
 The comparator cut fu2 from 3.4 to 2.9 MHz
    Its first stage put about 0.09 pF on v2 against int2's 0.415 pF MIM. The comparator's
    later 96 um\ :sup:`2` pair puts about 0.23 pF there (fu2 fell to 2.5 MHz at tt), so
-   the MIM is now 0.27 pF and v2 again carries about 0.5 pF (fu2 3.1 MHz at tt).
+   the MIM was cut to 0.27 pF and v2 again carried about 0.5 pF (fu2 3.1 MHz at tt). That
+   was undone by the next entry.
 
 int2 on 0.27 pF ran at 6.7 MHz on its own capacitor
    The comparator's input gate had been counted as 0.23 pF of int2's capacitor, and that
@@ -229,8 +271,8 @@ Offset 7.4 mV at 3 sigma over 10 samples (row: 5 mV)
    coarse threshold first and centres the fine ramps on it. A second pair of W/L 4/0.6
    and a first pair of 72 um\ :sup:`2` gave 5.1 mV; a first pair of 96 um\ :sup:`2` at
    15 uA a side into 20 kohm gives 4.6 mV (10 samples at tt, schematic) and keeps the
-   lag near 2 ns. The larger pair adds about
-   0.23 pF to v2, so int2's MIM is 0.27 pF and v2 still carries about 0.5 pF.
+   lag near 2 ns. The larger pair adds about 0.23 pF to v2, which int2's gm2 now drives
+   beside its own 0.5 pF.
 
 Loop
 ----
@@ -245,20 +287,15 @@ The direct path to v2 was too weak against int2's delay
 Channel
 -------
 
-vcm moves 0.2 to 0.4 mV peak to peak over a counted microsecond (row: 0.1 mV)
-   Not solved. A follower of four units (4 uA, a quarter of the source impedance) made
-   it worse (0.43 mV at tt), and the larger comparator pair raised it from 0.18 to
-   0.31 mV at tt, which points at the comparator: its first stage's tail follows half of
-   v2's swing, and the vcm-side gate (about 0.5 pF) couples that into vcm's 4 pF. The
-   fix in view is a reference follower of the comparator's own, so that vcm carries
-   only int2's input. The one-unit follower is kept and the row stays open.
+vcm moved 0.2 to 0.4 mV peak to peak over a counted microsecond (row: 0.1 mV)
+   A follower of four units made it worse (0.43 mV at tt), and the larger comparator pair
+   raised it from 0.18 to 0.31 mV, which pointed at the comparator. The fix is the
+   comparator's reference filter (Bias, above), which brings it to 0.04 to 0.05 mV.
 
 Integrators 167 mV from vcm after 8 reset cycles from the rails
-   The resets tie v1 and v2 to vdump, whose NMOS follower sinks only its 3 uA. The
-   1.35 pC of a rail-to-middle reset lifts vdump by 163 mV at tt, and it is still there
-   after 80 ns. From the other rail the follower sources hard and the error is 5.6 mV.
-   Not solved; the row stays open. A follower that sinks as hard as it sources is the
-   fix in view.
+   The resets tie v1 and v2 to vdump, whose NMOS followers sank only 3 uA, and the 1.35 pC
+   of a rail-to-middle reset lifted vdump by 163 mV. The class-AB vdump buffer (Bias, above)
+   brings v1 and v2 within 3.5 to 4.6 mV of vcm.
 
 Channel runs took 77 s of CPU per simulated microsecond
    The kit's ``reltol=1e-4`` option, set for every simulation, cost a third of the time.

@@ -198,3 +198,100 @@ Second reading
        layout exists. Until then the rows stand as schematic figures.
      - Pending rows with the item ``/schematic`` once layout exists.
      - no (no layout yet)
+
+Review of the first channel
+---------------------------
+
+The first whole channel met every locked row on the schematic at the three corners. It
+was then worked through the states that its benches never reached: power-up, int1's
+offset at the corner extremes, and the level at which each sense starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - CR-1
+     - After a 0.1 us supply ramp the current into v1 was 1.5 nA at 5 us and 409 nA at
+       100 us, because 0.12 uA charged about 20 pF of unit gates. The search would keep
+       code 31.
+     - serious
+     - A follower drives the unit gates from a small diode of short unit stacks, and a
+       start-up boost lifts the gates while the long channels fill.
+     - ``bias_startup`` loaded by the real blocks, row ``ispan_startup`` (5 us), and the
+       ``power_up`` bench, row ``power_up_reference`` (72 to 76), at every corner.
+     - @CR1@
+   * - CR-2
+     - int1's offset was 3.8 mV at 3 sigma against the 1.5 mV the trim absorbs. At ff_hot
+       an offset of -2.4 mV ended the search at code 0.
+     - serious
+     - Larger, degenerated pair, a larger mirror in strong inversion, wider sink
+       resistors. The new feedback and int1 also narrowed the codes' spread over the
+       corners.
+     - Row ``int1_offset_3sigma`` (1.5 mV at 3 sigma over 30 samples), and the model
+       bench's ``spare_codes`` with int1's offset at plus and minus that limit, row
+       ``trim_spare_codes`` (at least 1).
+     - @CR2@
+   * - CR-3
+     - At 0 mV the first high decision came 530 to 690 ns after release, after counting
+       had begun, because vdump sat about 10 mV above vcm.
+     - serious
+     - @CR3FIX@
+     - Row ``first_decision`` (400 ns) from the model bench's 0 mV sense, and
+       ``reset_recovery``, at every corner.
+     - @CR3@
+   * - CR-4
+     - vcm and vdump shared one divider tap, so the vdump swing reached vcm.
+     - minor
+     - @CR4FIX@
+     - Row ``vcm_ripple``.
+     - @CR4@
+   * - CR-5
+     - int1's phase margin was 60.8 degrees at ff_hot, with nothing left for layout.
+     - minor
+     - A tail capacitor takes the mirror out of the phase margin.
+     - Row ``int1_pm``, now at least 64.9 degrees on the schematic.
+     - yes
+   * - CR-6
+     - int2's own capacitor was 0.27 pF, and fu on it alone reached 8.9 MHz.
+     - minor
+     - 0.5 pF of MIM, gm2 raised 1.57 times for the comparator's load, I2 raised with it.
+     - ``int2_ac`` measures fu into the MIM with the comparator as load.
+     - yes
+   * - CR-7
+     - rst_int was decoded from the cycle counter and could pulse at its carries.
+     - minor
+     - rst_int, cal and trim come from flip-flops.
+     - The logic bench checks that rst_int moves only on a clock edge, 8 cycles into a
+       sense and 151 cycles later. The flow reruns.
+     - yes
+   * - CR-8
+     - A restored code was kept within 2 counts of 74 from one sense.
+     - minor
+     - Kept only within 1 count, else searched again.
+     - Logic bench case with a restored code that reads 76.
+     - yes
+   * - CR-9
+     - ``make channel`` ran silently and ended in a make error on an open row.
+     - minor
+     - It says that it runs for minutes, prints the counts as a table and exits 0 once
+       the channel ran.
+     - A new-user run from a clean clone.
+     - yes
+   * - CR-10
+     - The table marked DR-14 as covered by a row with no limit.
+     - minor
+     - DR-14 points at ``int1_offset_3sigma``.
+     - CR-2.
+     - yes
+   * - CR-11
+     - The model bench lost a figure when ngspice's gmin-stepping note landed on its line.
+     - minor
+     - Figures are read from standard output alone, and a missing one is named.
+     - Unit test ``test_a_missing_figure_is_named``, and the model bench at the crossings.
+     - yes
