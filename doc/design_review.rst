@@ -38,7 +38,7 @@ First review
      - Separate vdump node with its own follower, vcm decoupled by MIM.
      - ``channel`` prints ``vcm_ripple_mv``, held by the row ``vcm_ripple`` (0.1 mV peak
        to peak over a counted microsecond).
-     - yes (row open: 0.22 to 0.37 mV)
+     - yes
    * - DR-3
      - The static model lacked the pair's compression and int1's offset, so the
        transistors at the model's code could read 71.
@@ -76,7 +76,7 @@ First review
      - serious
      - rst_int is held during reset and while idle, lvt reset switches.
      - ``reset_recovery`` bench, row ``reset_recovery`` at every corner, measured from vcm.
-     - yes (row open: vdump cannot sink the rail charge)
+     - yes
    * - DR-8
      - A divider and an NMOS follower give vcm = a vdd - Vgs, which moves about 0.1 V
        over the corners.
@@ -123,14 +123,15 @@ First review
      - int1 offset at most 1.5 mV at 3 sigma.
      - Row ``int1_offset_3sigma`` over 30 samples (CR-2, CR-10). The locked ``int1_offset``
        row only prints the sigma.
-     - @DR14@
+     - no (row open, three attempts)
    * - DR-15
      - The search could start before the bias settles.
      - minor
      - rst_n is held low 5 us after vdd is valid, and the channel bench starts from the
        operating point.
-     - ``bias_startup`` and a recorded power-up run.
-     - partly (no power-up run recorded)
+     - ``bias_startup`` and the ``power_up`` bench, which ramps vdd and holds reset 5 us
+       before the search, row ``power_up_reference`` at every corner.
+     - yes
    * - DR-16
      - The logic sampled q on the edge that starts the next decision.
      - minor
@@ -225,7 +226,7 @@ offset at the corner extremes, and the level at which each sense starts.
        start-up boost lifts the gates while the long channels fill.
      - ``bias_startup`` loaded by the real blocks, row ``ispan_startup`` (5 us), and the
        ``power_up`` bench, row ``power_up_reference`` (72 to 76), at every corner.
-     - @CR1@
+     - yes
    * - CR-2
      - int1's offset was 3.8 mV at 3 sigma against the 1.5 mV the trim absorbs. At ff_hot
        an offset of -2.4 mV ended the search at code 0.
@@ -236,21 +237,21 @@ offset at the corner extremes, and the level at which each sense starts.
      - Row ``int1_offset_3sigma`` (1.5 mV at 3 sigma over 30 samples), and the model
        bench's ``spare_codes`` with int1's offset at plus and minus that limit, row
        ``trim_spare_codes`` (at least 1).
-     - @CR2@
+     - partly (offset row open, spare codes met)
    * - CR-3
      - At 0 mV the first high decision came 530 to 690 ns after release, after counting
        had begun, because vdump sat about 10 mV above vcm.
      - serious
-     - @CR3FIX@
+     - vcm and vdump come from matched class-AB source-follower pairs on one tap, which hold vdump within 2 mV of vcm from 0.4 uA drawn to 0.8 uA dumped, and a half-unit sink takes the current always dumped in reset.
      - Row ``first_decision`` (400 ns) from the model bench's 0 mV sense, and
        ``reset_recovery``, at every corner.
-     - @CR3@
+     - yes
    * - CR-4
      - vcm and vdump shared one divider tap, so the vdump swing reached vcm.
      - minor
-     - @CR4FIX@
+     - One tap with 1 pF for both buffers, so vcm moves with vdump, and the comparator sees vcm through 50 kohm and 4 pF, which keeps its tail's swing off vcm.
      - Row ``vcm_ripple``.
-     - @CR4@
+     - yes
    * - CR-5
      - int1's phase margin was 60.8 degrees at ff_hot, with nothing left for layout.
      - minor
