@@ -172,9 +172,9 @@ Second reading
      - The reset switches tie v1 and v2 to vdump, whose follower absorbs the feedback
        current in any case. vcm carries gates only.
      - ``channel`` holds the integrators in reset for 1 us before the search and prints
-       ``vcm_ripple_mv``. A sense after 20 us of idle with either offset sign is not run
-       yet.
-     - partly
+       ``vcm_ripple_mv``. The recorded run ``make idle-sense`` senses P 200k after 20 us of
+       idle in four samples, two with q idling each way (Idle sense document).
+     - yes
    * - SR-2
      - A code restored with trim_load, or kept over a long idle, is stale when the
        temperature has moved, and tracking steps one code per 1024 senses.
