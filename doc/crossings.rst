@@ -159,4 +159,39 @@ benches print was met except the one marked.
      - 0.7 / 1.9
      - 0.8 / 2.3
 
-@INT1FIX@
+int1's phase margin missed its row at ss_cold_passives_low. There gm1 rises with the low
+resistors (24.9 uS) and the MIM falls 11 %, so fu climbed to 3.0 MHz into the lag of the
+fold node, which the passive corners do not move. A smaller tail capacitor (W/L 32/14
+instead of 32/20) lowers fu by about 12 % at every corner and mends it. Rerun on the
+schematic with ``signoff sim`` one condition at a time, nominal:
+
+.. list-table::
+   :header-rows: 1
+
+   * - int1 after the mend
+     - tt_cold
+     - tt_hot
+     - ff_hot_low_supply
+     - ss_cold_passives_low
+     - ff_hot_passives_high
+   * - phase margin, degrees (60)
+     - 69.7
+     - 73.2
+     - 74.2
+     - 64.0
+     - 76.3
+   * - fu, MHz (1 to 5)
+     - 2.00
+     - 2.04
+     - 1.95
+     - 2.71
+     - 1.53
+   * - noise, uV (100)
+     - 64.3
+     - 72.2
+     - 75.1
+     - 57.1
+     - 79.1
+
+The case is kept as a row: ss_cold_passives_low is a corner of the project's own
+configuration, so every row, the channel's included, is held there in CI.

@@ -182,10 +182,20 @@ A larger pair cost phase margin
    for each 100 um\ :sup:`2` more).
 
 A larger mirror cost phase margin
-   Its pole fell to about 5 MHz. About 5 pF of gate on the tail holds the tail still above
+   Its pole fell to about 5 MHz. A few pF of gate on the tail holds the tail still above
    1 MHz, so the signal reaches v1 through foldb alone there and the mirror drops out of
-   the phase margin (64.9 to 68.2 degrees over the corners). int1's fu falls to 1.7 to
-   3.2 MHz with it, while gm1 at low frequency, which sets the count, is unchanged.
+   the phase margin. int1's fu falls with it (1.5 to 2.8 MHz over the corners with the
+   capacitor's final size), while gm1 at low frequency, which sets the count, is
+   unchanged.
+
+Phase margin 59.6 degrees at ss with low resistors and capacitors
+   fu follows gm1 over the MIM. gm1 rises as the resistors fall (24.9 uS), and the MIM
+   falls 11 %, so fu climbed to 3.0 MHz. The fold pole and the pair's gate-to-drain charge
+   on foldb are MOS capacitances, which the passive corners do not move, and they added
+   their lag at the higher fu. A smaller tail capacitor (W/L 32/14, about 3.4 pF) lowers fu
+   by 12 % at every corner and gives 64.0 to 76.3 degrees over the corners and the
+   crossings. A larger one goes the wrong way (100 pF gave 43.7 degrees), and feeding the
+   cascodes more current cost 2.3 dB of gain for 1.5 degrees.
 
 Compression 1.19 % at ss_cold with the pair at 1.3 uA
    The pair stays at 1.8 uA a side and the source resistors cut its gm instead.
