@@ -1,11 +1,13 @@
 # caber-read build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/caber_read.sim.channel/spec/channel/tt/run.log
 
-.PHONY: all rtl channel crossings idle-sense logic-bench python-packages model-tests signoff test clean
+.PHONY: all rtl layout layout-picture channel crossings idle-sense logic-bench python-packages model-tests signoff test clean
 
 all: rtl
 
@@ -54,19 +56,32 @@ idle-sense: rtl
 	signoff sim records/caber_records.toml idle_sense --corner tt --samples 4 > build/idle_sense.txt 2>&1 || true
 	grep -h "idle_sense" build/idle_sense.txt
 
+# drawn blocks, from the kit's device generators in Magic
+layout: build/layout/caber_int2.gds
+
+build/layout/caber_int2.gds: layout/caber_int2.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/caber_int2.log 2>&1
+	@test -s $@ || { tail -20 build/layout/caber_int2.log; exit 1; }
+
+# picture for the design notes, committed with the script
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/caber_int2.gds doc/caber_int2_layout.png
+
 python-packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 model-tests: python-packages
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-test: rtl model-tests signoff
+test: rtl layout model-tests signoff
 
 clean:
 	rm -rf build

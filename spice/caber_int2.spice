@@ -42,10 +42,4 @@ XMrstp rst_b rst_int vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.
 XMrn v2 rst_int vrst vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMrp v2 rst_b vrst vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* wire loads, estimates
-Cfold1 fold1 vss 3f
-Cfold2 fold2 vss 3f
-Cmirror mirror vss 3f
-Cv2 v2 vss 5f
-
 .ends caber_int2

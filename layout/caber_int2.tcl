@@ -1,0 +1,228 @@
+# caber_int2 layout: three device rows over channels of m3 tracks, the MIM to the right
+
+# We work in um throughout and keep every coordinate on the 5 nm grid.
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# Via stacks
+# A stripe via grows its metal along the stripe, so that the m1 of two close S/D stripes keeps its spacing.
+proc via1 {x y {along v}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    if {$along eq "v"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    } else {
+        rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    }
+}
+
+proc via2 {x y} {
+    box values [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    box values [grid [expr {$x - 0.16}]]um [grid [expr {$y - 0.16}]]um [grid [expr {$x + 0.16}]]um [grid [expr {$y + 0.16}]]um
+    sky130::via3_draw
+}
+
+# Device cells
+# Each unit is drawn once by the kit's generator, centred on its own origin, with its drain stripe
+# on the left, its source stripe on the right and a gate contact above and below.
+# The inverter's short gates get their upper contact only, since a lone lower one is below the m1 area rule.
+set devices {
+    tail    {sky130_fd_pr__nfet_01v8     1.5  4    {}}
+    input   {sky130_fd_pr__nfet_01v8_lvt 4    2    {}}
+    sink    {sky130_fd_pr__nfet_01v8     0.5  2    {}}
+    ncasc   {sky130_fd_pr__nfet_01v8     1    2    {}}
+    nreset  {sky130_fd_pr__nfet_01v8_lvt 2    0.5  {}}
+    ninv    {sky130_fd_pr__nfet_01v8     0.42 0.15 {botc 0}}
+    source  {sky130_fd_pr__pfet_01v8_lvt 2.5  4    {}}
+    pcasc   {sky130_fd_pr__pfet_01v8_lvt 4    2    {}}
+    preset  {sky130_fd_pr__pfet_01v8_lvt 4    0.5  {}}
+    pinv    {sky130_fd_pr__pfet_01v8     0.84 0.15 {botc 0}}
+}
+
+foreach {name spec} $devices {
+    lassign $spec model width length extra
+    load caber_int2_$name
+    box values 0 0 0 0
+    sky130::${model}_draw [dict merge [sky130::${model}_defaults] \
+        [list w $width l $length nf 1 m 1 guard 0 topc 1 botc 1] $extra]
+}
+
+load caber_int2
+
+# Channels
+# Each channel holds a lower group of tracks, fed by stubs rising from the row below, and an upper group
+# fed by stubs falling from the row above, so that no two stubs ever overlap.
+set tracks {
+    c0u {v1 1.6 vcm 2.4 vbn 3.2 vss 4.0}
+    c1l {fold1 10.4 fold2 11.2 tail 12.0 vss 12.8}
+    c1u {vss 15.2 sink1 16.0 sink2 16.8 mirror 17.6 v2 18.4 vrst 19.2 rst_b 20.0}
+    c2l {mirror 24.4 vbnc 25.2 rst_int 26.0}
+    c2u {fold1 27.6 fold2 28.4 vdd 29.2 mirror 30.0 v2 30.8 vrst 31.6 rst_b 32.4}
+    c3l {vbp 38.8 vbpc 39.6 rst_b 40.4 rst_int 41.2}
+}
+
+# Rows: centre height, the channels that gates and S/D stripes reach, then units as cell and drain, gate, source.
+# The input pair is common centroid (A B B A A B B A) between dummies, the other pairs are A B B A.
+set rows {
+    n1 7.2 c0u c1l {
+        tail {tail vbn vss}  input {vss vss vss}
+        input {fold1 v1 tail}  input {fold2 vcm tail}  input {fold2 vcm tail}  input {fold1 v1 tail}
+        input {fold1 v1 tail}  input {fold2 vcm tail}  input {fold2 vcm tail}  input {fold1 v1 tail}
+        input {vss vss vss}  tail {tail vbn vss}
+    }
+    n2 22.2 c2l c1u {
+        ncasc {mirror vbnc sink1}  ncasc {v2 vbnc sink2}  ncasc {v2 vbnc sink2}  ncasc {mirror vbnc sink1}
+        sink {sink1 mirror vss}  sink {sink2 mirror vss}  sink {sink2 mirror vss}  sink {sink1 mirror vss}
+        nreset {v2 rst_int vrst}  ninv {rst_b rst_int vss}
+    }
+    p 35.6 c3l c2u {
+        source {fold1 vbp vdd}  source {fold2 vbp vdd}  source {fold2 vbp vdd}  source {fold1 vbp vdd}
+        pcasc {mirror vbpc fold1}  pcasc {v2 vbpc fold2}  pcasc {v2 vbpc fold2}  pcasc {mirror vbpc fold1}
+        preset {v2 rst_b vrst}  pinv {rst_b rst_int vdd}
+    }
+}
+
+set left 8.0
+set gap 0.8
+array set reach {}
+
+proc stub {channel net x y} {
+    global tracks reach
+    set target [dict get [dict get $tracks $channel] $net]
+    rect m2 [expr {$x - 0.14}] [expr {min($y, $target)}] [expr {$x + 0.14}] [expr {max($y, $target)}]
+    via2 $x $target
+    lappend reach($channel,$net) $x
+}
+
+set right 0
+foreach {row height gate_channel stripe_channel units} $rows {
+    set x $left
+    foreach {cell nets} $units {
+        lassign [dict get $devices $cell] model width length
+        lassign $nets drain gate source
+        set centre [expr {$x + $length / 2.0 + 0.29}]
+        set to_contact [expr {[string match p* $row] ? 0.32 : 0.275}]
+
+        # The generator centres a unit on its bounding box, which a missing lower contact makes lopsided.
+        set lift 0
+        if {[dict exists [lindex [dict get $devices $cell] 3] botc]} {
+            set lift [expr {($to_contact + 0.035) / 2.0}]
+        }
+        box values [grid $centre]um [grid [expr {$height + $lift}]]um [grid $centre]um [grid [expr {$height + $lift}]]um
+        getcell caber_int2_$cell child 0 0
+
+        # gate contact on the side of the gate channel, S/D vias pushed to the far end of their stripes
+        set pad [expr {$width / 2.0 + $to_contact}]
+        set shift [expr {0.18 - $width / 2.0}]
+        if {[lindex [dict values [dict get $tracks $gate_channel]] 0] < $height} {
+            set pad [expr {-$pad}]
+            set shift [expr {-$shift}]
+        }
+
+        # S/D stripes
+        set offset [expr {$length / 2.0 + 0.145}]
+        foreach net [list $drain $source] side {-1 1} {
+            set stripe [expr {$centre + $side * $offset}]
+            via1 $stripe [expr {$height + $shift}] v
+            stub $stripe_channel $net $stripe [expr {$height + $shift}]
+        }
+        via1 $centre [expr {$height + $pad}] h
+        stub $gate_channel $gate $centre [expr {$height + $pad}]
+
+        set x [expr {$x + $length + 0.58 + $gap}]
+    }
+    set right [expr {max($right, $x - $gap)}]
+}
+
+# Trunks
+# Nets that use more than one channel meet on m2 trunks in a column left of the rows.
+set trunks {vss 0.5 vdd 1.3 fold1 2.1 fold2 2.9 mirror 3.7 v2 4.5 vrst 5.3 rst_b 6.1 rst_int 6.9}
+
+# Substrate and well taps, m1 strips that reach their trunk
+set taps {vss 0.6 vss 14.0 vdd 42.4}
+foreach {net y} $taps {
+    set plus [expr {$net eq "vss" ? "psd" : "nsd"}]
+    set contact [expr {$net eq "vss" ? "psc" : "nsc"}]
+    set x1 [expr {[dict get $trunks $net] - 0.4}]
+    rect $plus $x1 [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$right - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$right - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$right - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.14}] [expr {$y - 0.145}] [expr {$right - 0.14}] [expr {$y + 0.145}]
+    via1 [dict get $trunks $net] $y h
+    lappend reach(tap,$net) $y
+}
+
+# MIM to the right, bottom plate on the vss track of c1u, top plate to the v2 track beside it
+set cap_x [expr {$right + 3.0 + 8.83}]
+set cap_y 21.0
+box values [grid $cap_x]um [grid $cap_y]um [grid $cap_x]um [grid $cap_y]um
+load caber_int2_cap
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    {w 15.8 l 15.8 nx 1 ny 1}]
+load caber_int2
+box values [grid $cap_x]um [grid $cap_y]um [grid $cap_x]um [grid $cap_y]um
+getcell caber_int2_cap child 0 0
+
+set plate [expr {$cap_x - 8.83}]
+lappend reach(c1u,vss) [expr {$plate + 0.5}]
+set strap [expr {$plate - 2.0}]
+lappend reach(c1u,v2) $strap
+via3 $strap 18.4
+rect m4 [expr {$strap - 0.2}] 18.2 [expr {$cap_x - 7.0}] 18.6
+
+# Tracks and trunks
+foreach channel [dict keys $tracks] {
+    dict for {net y} [dict get $tracks $channel] {
+        set xs $reach($channel,$net)
+        if {[dict exists $trunks $net]} {
+            set trunk [dict get $trunks $net]
+            lappend xs $trunk
+            via2 $trunk $y
+            lappend reach(trunk,$net) $y
+        }
+        rect m3 [expr {min([tcl::mathfunc::min {*}$xs]) - 0.3}] [expr {$y - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
+    }
+}
+foreach {net x} $trunks {
+    set ys $reach(trunk,$net)
+    if {[info exists reach(tap,$net)]} {
+        lappend ys {*}$reach(tap,$net)
+    }
+    rect m2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# N-well over the PMOS row and its tap
+rect nwell 0 27.0 [expr {$right + 0.5}] 43.0
+
+# Ports, labelled on their m3 tracks
+set ports {
+    vdd c2u vss c0u v1 c0u vcm c0u vrst c1u rst_int c3l v2 c1u
+    vbp c3l vbpc c3l vbn c0u vbnc c2l
+}
+foreach {port channel} $ports {
+    set y [dict get [dict get $tracks $channel] $port]
+    set x [expr {[tcl::mathfunc::min {*}$reach($channel,$port)]}]
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $port c metal3
+    port make
+}
+
+select top cell
+puts "caber_int2 box (um): [box size]"
+file mkdir build/layout
+gds write build/layout/caber_int2.gds
+quit -noprompt
