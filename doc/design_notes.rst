@@ -241,6 +241,87 @@ int2 on 0.27 pF ran at 6.7 MHz on its own capacitor
 int2_ac servo gave a wrong gain
    Its E source was referenced to vcm and disturbed it. It is referenced to ground.
 
+Second integrator layout
+------------------------
+
+.. image:: caber_int2_layout.png
+   :width: 100%
+
+``layout/caber_int2.tcl`` draws int2 in Magic with the kit's device generators, and
+``make layout`` writes ``build/layout/caber_int2.gds``. Three rows of units stand over
+channels of m3 tracks: the input pair and the tail at the bottom, the NMOS mirror and the
+NMOS reset devices in the middle, and the PMOS sources, cascodes and reset devices in the
+n-well at the top. Each unit reaches its tracks through m2 stubs, with its gate on one
+side of the row and its drain and source on the other. Nets that use more than one
+channel meet on m2 trunks at the ends of the rows, and the 0.5 pF MIM stands to the
+right. The block is 66.54 um by 42.65 um (2847 um\ :sup:`2`).
+
+The input pair is four units a side in common centroid (A B B A A B B A) between lvt
+dummies. The mirror sinks, their cascodes and the PMOS cascodes are A B B A pairs of
+half-width units. The tail and the folding sources are drawn whole, for the reason in the
+first entry below.
+
+``signoff run signoff/caber_int2.toml`` checks DRC, LVS and the int2_gain row on the
+extracted netlist. The bias and the comparator in int2_ac are still their schematics.
+int2_ac on the extraction against the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - fu (MHz)
+     - Phase margin (deg)
+   * - tt
+     - 73.6 against 72.3
+     - 3.29 against 3.43
+     - 75.4 against 80.0
+   * - ss_cold
+     - 72.8 against 71.6
+     - 2.63 against 2.73
+     - 76.5 against 80.7
+   * - ff_hot
+     - 74.1 against 72.8
+     - 4.10 against 4.31
+     - 73.6 against 78.6
+
+Halved folding sources cost 2.8 dB of gain
+   In the kit's models a W = 2.5 um finger is not half of a W = 5 um device. Drawn as two
+   such fingers, the sources ran 7 % more current and the gain fell from 72.3 to 69.6 dB
+   at tt. Halving the tail cost 7 % of fu in the same way. Both are drawn whole. The
+   PMOS cascodes in W = 4 um fingers give 1.7 dB more gain than the schematic, which we
+   keep for their matching.
+
+The wiring adds about 4 ns of excess delay
+   The extraction puts 22 fF on each fold node and 20 fF on the mirror node, against the
+   3 fF estimates that the schematic carried. At tt the excess phase at fu rises from 10.0
+   to 14.6 degrees, about 12 ns against 8 ns. Without the fold wiring the phase margin
+   would be 3.2 degrees higher, and without the mirror's 2.0 degrees. Spacing the fold
+   and mirror tracks 0.8 um from their neighbours gave back only 0.5 degrees for 10 %
+   more area and was not kept. The loop has not yet been run with this extraction.
+
+A lone lower gate contact failed the m1 area rule
+   The inverter's L = 0.15 um units have 0.067 um\ :sup:`2` of m1 on each gate contact,
+   under the 0.083 um\ :sup:`2` of m1.6 where no via lands. They are drawn with their
+   upper contact only. The generator centres a unit on its bounding box, so that moved
+   the NMOS unit 0.155 um down and its gate via broke m1.2 against the drain stripe.
+   These units are now placed higher by the same amount.
+
+The v2 via stood too close to the MIM
+   A via3 1 um from the bottom plate broke capm.2b (1.2 um to other m3) and capm.11
+   (1.34 um from the cap). The strap's via3 is 2 um from the plate.
+
+Gate and drain vias of the inverter's NMOS touched corners on m2
+   On a W = 0.42 um unit the gate via and the drain and source vias came closer than the
+   0.14 um of m2.2. The drain and source vias sit at the far end of their stripes, away
+   from the gate contact.
+
+int2_gain failed while the bias and the comparator were listed without a layout
+   As cells with ``layout = ""`` they made the row "met on the schematic", which signoff
+   counts as a failure. ``signoff/caber_int2.toml`` brings their schematics in with
+   ``[spice] include`` instead, and each run's ``cells.spice`` holds only int2's
+   extraction.
+
 Comparator
 ----------
 
