@@ -32,6 +32,10 @@ and v2 to vdump, so feedback current that flows while the channel idles never re
 The direct path I2 is half of Ispan, which keeps the loop out of long limit cycles with
 the second integrator's excess delay (`doc/design_notes.rst`, Loop).
 
+int2 is drawn. `layout/caber_int2.tcl` places it in Magic with the kit's device generators,
+`make layout` writes `build/layout/caber_int2.gds`, and `signoff/caber_int2.toml` checks its
+DRC, LVS and gain on the extracted netlist. The channel still simulates its schematic.
+
 ## Results
 
 All figures below come from one run of `.ci/run` (which runs `signoff run
@@ -112,7 +116,8 @@ make test
 ```
 
 The project needs `signoff`, the sign-off command installed on this machine, together
-with ngspice, Icarus Verilog, OpenROAD-flow-scripts and the SKY130 PDK under `$PDK_ROOT`.
+with ngspice, Icarus Verilog, Magic, KLayout, OpenROAD-flow-scripts and the SKY130 PDK
+under `$PDK_ROOT`.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every
 failing item is on the open list in `signoff/pending`, which CI prints.
 
