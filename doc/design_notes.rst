@@ -254,7 +254,7 @@ NMOS reset devices in the middle, and the PMOS sources, cascodes and reset devic
 n-well at the top. Each unit reaches its tracks through m2 stubs, with its gate on one
 side of the row and its drain and source on the other. Nets that use more than one
 channel meet on m2 trunks at the ends of the rows, and the 0.5 pF MIM stands to the
-right. The block is 66.54 um by 42.65 um (2847 um\ :sup:`2`).
+right. The block is 66.57 um by 42.78 um (2847 um\ :sup:`2`).
 
 The input pair is four units a side in common centroid (A B B A A B B A) between lvt
 dummies. The mirror sinks, their cascodes and the PMOS cascodes are A B B A pairs of
@@ -298,7 +298,9 @@ The wiring adds about 4 ns of excess delay
    to 14.6 degrees, about 12 ns against 8 ns. Without the fold wiring the phase margin
    would be 3.2 degrees higher, and without the mirror's 2.0 degrees. Spacing the fold
    and mirror tracks 0.8 um from their neighbours gave back only 0.5 degrees for 10 %
-   more area and was not kept. The loop has not yet been run with this extraction.
+   more area and was not kept. At tt the whole channel with this extraction in place of
+   int2's schematic reads the same counts as with the schematic (reference 74, P 200k 49,
+   AP 260k 40, P 100k 81, AP 130k 68). The other corners have not been run.
 
 A lone lower gate contact failed the m1 area rule
    The inverter's L = 0.15 um units have 0.067 um\ :sup:`2` of m1 on each gate contact,
