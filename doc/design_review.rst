@@ -142,8 +142,9 @@ First review
      - Configurations of kind analog need locked limits of their own names.
      - minor
      - Those limits are locked together with the layout work.
-     - The lock check.
-     - no (no layout yet)
+     - The lock check. ``signoff/caber_int2.toml`` includes its locked limits; int1 and
+       the feedback block are not drawn yet.
+     - partly
    * - DR-18
      - Extracted channel runs may pass the 30-minute run limit.
      - minor
@@ -198,7 +199,8 @@ Second reading
      - The channel and model benches take the extracted netlist of every drawn block once
        layout exists. Until then the rows stand as schematic figures.
      - Pending rows with the item ``/schematic`` once layout exists.
-     - no (no layout yet)
+     - no (int2 is drawn and judged in its own configuration, the channel still takes
+       schematics)
 
 Review of the first channel
 ---------------------------
