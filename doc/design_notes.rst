@@ -298,9 +298,10 @@ The wiring adds about 4 ns of excess delay
    to 14.6 degrees, about 12 ns against 8 ns. Without the fold wiring the phase margin
    would be 3.2 degrees higher, and without the mirror's 2.0 degrees. Spacing the fold
    and mirror tracks 0.8 um from their neighbours gave back only 0.5 degrees for 10 %
-   more area and was not kept. At tt the whole channel with this extraction in place of
-   int2's schematic reads the same counts as with the schematic (reference 74, P 200k 49,
-   AP 260k 40, P 100k 81, AP 130k 68). The other corners have not been run.
+   more area and was not kept. The whole channel with this extraction in place of int2's
+   schematic picks the same trim code and reads the same reference count at tt, ss_cold
+   and ff_hot, and every cell's count is the schematic's but for P 200k at ff_hot (49
+   against 50).
 
 A lone lower gate contact failed the m1 area rule
    The inverter's L = 0.15 um units have 0.067 um\ :sup:`2` of m1 on each gate contact,
