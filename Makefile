@@ -41,7 +41,8 @@ logic-bench: build/rtl/logic_tb.vvp
 
 # whole channel at typical: the search, then P and AP of both banks
 # A missed row does not stop this target; rows are judged by make test.
-channel: rtl
+channel:
+	@$(MAKE) -s rtl
 	@echo "Simulating the whole channel at tt: the start-up search, then P and AP of both banks."
 	@echo "This takes about 5 minutes. The full ngspice log goes to $(CHANNEL_RUN)."
 	@signoff sim signoff/caber_read.toml channel --corner tt --samples 0 > build/channel.log 2>&1 || true
