@@ -36,18 +36,20 @@ integrator's excess delay (design notes, Loop and Second integrator).
 int2 is drawn. `layout/caber_int2.tcl` places it in Magic with the kit's device generators,
 `make layout` writes `build/layout/caber_int2.gds`, and `signoff/caber_int2.toml` checks its
 DRC, LVS and gain on the extracted netlist. The channel still simulates every block's
-schematic. int1 and the feedback block are not drawn yet.
+schematic, int2's without the wire-load estimates that it lost when it was drawn. int1 and
+the feedback block are not drawn yet.
 
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-23 at @CITIME@ UTC, which ran `signoff run` on `signoff/caber_int2.toml` and
+2026-12-23 at 05:28 UTC, which ran `signoff run` on `signoff/caber_int2.toml` and
 `signoff/caber_read.toml`. Every figure of the channel and its blocks is a **schematic**
 figure, except int2's own block figures marked extracted. The model bench's figures come
 from the **static model** and from transistor senses at the code it picks. Only SIGNOFF
-PASS would be a sign-off. `caber_int2` ended SIGNOFF PASS. `caber_read` ended @VERDICT@,
+PASS would be a sign-off. `caber_int2` ended SIGNOFF PASS. `caber_read` ended SIGNOFF OPEN,
 with one row (int1's offset at three sigma) and the unbuilt parts listed in
-`signoff/pending`.
+`signoff/pending`. The pending list also holds one problem that no row catches yet: a
+sense that starts 560 ns after a 16 mV step of int1's input reads about 3 counts low.
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high),
 ff_hot (1.98 V, 70 C, low) and ss_low_rc, short for the corner `ss_cold_passives_low`
@@ -121,8 +123,8 @@ Icarus. The stock OpenROAD flow (sky130hd) routes it with 0 violations, 0.83 ns 
 slack and 0.10 ns of hold slack at its slow and fast corners with a 5 % derate. The four
 planted faults (two in circuits, one in the logic, one in int2's layout) are each caught.
 
-Time: the channel run takes about 5 minutes of one core for 17.8 us of simulated time,
-which holds 10 senses. CI's wall time was @WALL@ s on this 8-core machine (`.ci/run`
+Time: `make channel` from a clean clone took 5.9 minutes of CPU for 17.8 us of simulated
+time, which holds 10 senses. CI's wall time was 1055 s on this 8-core machine (`.ci/run`
 prints it).
 
 ## Running it
