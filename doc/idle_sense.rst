@@ -20,7 +20,8 @@ Results
 -------
 
 Schematic, from one run of ``make idle-sense`` on 2026-12-23 (samples 1 to 4 of the
-configuration's fixed seeds). q idles high in samples 2 and 3 and low in samples 1 and 4,
+configuration's fixed seeds), made while int1's tail capacitor was still W/L 32/20 (about
+4.8 pF, now 32/14). q idles high in samples 2 and 3 and low in samples 1 and 4,
 so both signs of the comparator's offset are covered.
 
 .. list-table::
