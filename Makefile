@@ -13,19 +13,15 @@ all: rtl
 
 rtl: build/rtl/channel_host.vvp build/rtl/power_up_host.vvp build/rtl/idle_host.vvp build/rtl/caber_control.vvp build/rtl/logic_tb.vvp
 
-build/rtl/channel_host.vvp: benches/channel_host.sv rtl/caber_control.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $^
+# one host, three sequences: the channel's cells; reset held 5 us after the supply ramp,
+# then the search and one sense; P 200k after the search and again after 20 us of idle
+HOST_channel :=
+HOST_power_up := -P channel_host.RESET_HOLD=560 -P channel_host.READS=2
+HOST_idle := -P channel_host.READS=3 -P channel_host.STEP_CELLS=0 -P channel_host.IDLE_CYCLES=2000
 
-# the same host with reset held 5 us after the supply ramp, then the search and one sense
-build/rtl/power_up_host.vvp: benches/channel_host.sv rtl/caber_control.sv
+build/rtl/%_host.vvp: benches/channel_host.sv rtl/caber_control.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -P channel_host.RESET_HOLD=560 -P channel_host.READS=2 -o $@ $^
-
-# P 200k after the search, then again after 20 us of idle
-build/rtl/idle_host.vvp: benches/channel_host.sv rtl/caber_control.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -Wall -P channel_host.READS=3 -P channel_host.STEP_CELLS=0 -P channel_host.IDLE_CYCLES=2000 -o $@ $^
+	iverilog -g2012 -Wall $(HOST_$*) -o $@ $^
 
 build/rtl/caber_control.vvp: rtl/caber_control.sv
 	mkdir -p build/rtl
