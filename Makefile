@@ -54,17 +54,19 @@ idle-sense: rtl
 	grep -h "idle_sense" build/idle_sense.txt
 
 # drawn blocks, from the kit's device generators in Magic
-layout: build/layout/caber_int2.gds
+DRAWN := caber_int2
 
-build/layout/caber_int2.gds: layout/caber_int2.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/caber_int2.log 2>&1
-	@test -s $@ || { tail -20 build/layout/caber_int2.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-# picture for the design notes, committed with the script
+# pictures for the docs, committed with the script
 layout-picture: layout
-	$(PYTHON_EXE) layout/picture.py build/layout/caber_int2.gds doc/caber_int2_layout.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 python-packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
