@@ -45,32 +45,6 @@ Itest 0 v1 dc 0
 noise v(v1) vin dec 20 1k 1meg 1
 let noise_uv = inoise_total*1e6
 echo "noise_uv = $&noise_uv"
-let noise_share_inp = inoise_total.m.xint1.xminp.msky130_fd_pr__pfet_01v8^2/inoise_total^2
-let noise_share_inn = inoise_total.m.xint1.xminn.msky130_fd_pr__pfet_01v8^2/inoise_total^2
-let noise_share_sinka = inoise_total.m.xint1.xmsinka.msky130_fd_pr__nfet_01v8^2/inoise_total^2
-let noise_share_sinkb = inoise_total.m.xint1.xmsinkb.msky130_fd_pr__nfet_01v8^2/inoise_total^2
-let noise_share_mira = inoise_total.m.xint1.xmmira.msky130_fd_pr__pfet_01v8_lvt^2/inoise_total^2
-let noise_share_mirb = inoise_total.m.xint1.xmmirb.msky130_fd_pr__pfet_01v8_lvt^2/inoise_total^2
-let noise_share_casa = inoise_total.m.xint1.xmcasa.msky130_fd_pr__nfet_01v8^2/inoise_total^2
-let noise_share_casb = inoise_total.m.xint1.xmcasb.msky130_fd_pr__nfet_01v8^2/inoise_total^2
-let noise_share_tail = inoise_total.m.xint1.xmtail.msky130_fd_pr__pfet_01v8_lvt^2/inoise_total^2
-let noise_share_selbl = inoise_total.m.xint1.xmselbl.msky130_fd_pr__nfet_01v8^2/inoise_total^2
-let noise_share_dumon = inoise_total.m.xint1.xmdumon.msky130_fd_pr__nfet_01v8^2/inoise_total^2
-let noise_share_rsinka = (inoise_total_r.xint1.xrsinka.rbody^2 + inoise_total_r.xint1.xrsinka.rhead^2)/inoise_total^2
-let noise_share_rsinkb = (inoise_total_r.xint1.xrsinkb.rbody^2 + inoise_total_r.xint1.xrsinkb.rhead^2)/inoise_total^2
-echo "noise_share_inp = $&noise_share_inp"
-echo "noise_share_inn = $&noise_share_inn"
-echo "noise_share_sinka = $&noise_share_sinka"
-echo "noise_share_sinkb = $&noise_share_sinkb"
-echo "noise_share_mira = $&noise_share_mira"
-echo "noise_share_mirb = $&noise_share_mirb"
-echo "noise_share_casa = $&noise_share_casa"
-echo "noise_share_casb = $&noise_share_casb"
-echo "noise_share_tail = $&noise_share_tail"
-echo "noise_share_selbl = $&noise_share_selbl"
-echo "noise_share_dumon = $&noise_share_dumon"
-echo "noise_share_rsinka = $&noise_share_rsinka"
-echo "noise_share_rsinkb = $&noise_share_rsinkb"
 
 * operating point
 save v(v1) v(bl) v(xint1.folda) v(xint1.foldb) v(xint1.tail) v(xint1.mira) i(vsense) i(vddint1)
