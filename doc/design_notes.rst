@@ -213,6 +213,14 @@ Noise analysis returned no data
    A ``save`` list set before ``.noise`` left out the noise vectors. The bench runs
    ``.noise`` before it sets ``save``.
 
+A sense read 3 counts low after a 20 mV step of its input
+   Half of the pair's current change reaches v1 through the mirror, and the 8/16 mirror
+   that brought the offset down settles with about 380 ns. When counting begins 560 ns
+   after the step, int1 still owes 2.7 to 3.0 counts of charge (``int1_step``). Faster
+   mirrors (2/16, 2/12, 2/8) settle in time but bring their pole up to int1's fu and take
+   the phase margin under its row, so the mirror stays and the row int1_step_error is
+   open with the three attempts in ``records/int1_step/``.
+
 Second integrator
 -----------------
 

@@ -48,8 +48,9 @@ figure, except int2's own block figures marked extracted. The model bench's figu
 from the **static model** and from transistor senses at the code it picks. Only SIGNOFF
 PASS would be a sign-off. `caber_int2` ended SIGNOFF PASS. `caber_read` ended SIGNOFF OPEN,
 with one row (int1's offset at three sigma) and the unbuilt parts listed in
-`signoff/pending`. The pending list also holds one problem that no row catches yet: a
-sense that starts 560 ns after a 16 mV step of int1's input reads about 3 counts low.
+`signoff/pending`. Since that run a row on int1's settling after an input step
+(int1_step_error) has joined the pending list: a sense whose input stepped by 20 mV as its
+reset began reads about 3 counts low.
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high),
 ff_hot (1.98 V, 70 C, low) and ss_low_rc, short for the corner `ss_cold_passives_low`
