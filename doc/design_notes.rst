@@ -343,6 +343,81 @@ int2_gain failed while the bias and the comparator were listed without a layout
    ``[spice] include`` instead, and each run's ``cells.spice`` holds only int2's
    extraction.
 
+First integrator layout
+-----------------------
+
+.. image:: caber_int1_layout.png
+   :width: 100%
+
+``layout/caber_int1.tcl`` draws int1 the way ``layout/caber_int2.tcl`` draws int2, and
+``make layout`` writes ``build/layout/caber_int1.gds``. Four rows of units stand over
+channels of m3 tracks. From the bottom they are the input mux, the select and reset
+inverters, the reset switch and the NMOS cascodes, then the sinks with their replica and
+the tail capacitor, then the input pair, and at the top the PMOS tail, mirror, cascodes,
+replica feed and reset switch in one n-well. The resistor strings stand to the right of the
+rows and reach the lowest and the highest channel, and the 1 pF MIM stands beyond them.
+The block is 303.48 um by 130.0 um (39452 um\ :sup:`2`).
+
+Each side of the pair is two groups of 11 fingers that share their stripes, A B B A between
+dummies. The A groups sit in n-wells of their own and the two B groups share one, each on
+its side's source, and the dummies sit in wells on vdd.
+The sinks and the replica are R A B B A R in units of W = 16 um, and the mirror and its
+cascodes are A B B A in units of half their width, both between dummies. The three 798 um
+resistors are ten stripes of 78.67 um each, the sinks' strings in A B B A order between the
+replica's, and the 90 um source resistors two stripes of 44.37 um. A stripe carries its own
+head resistance, so the stripes are shorter than a tenth and the strings keep the
+single resistor's value within 0.1 %. The tail and its cascode are drawn whole, as int2's
+are. The schematic is written in the drawn form: the units are kit devices with
+m = mult = n, and the strings are series instances.
+
+The mirror in W = 4 um units sits in another width bin of the lvt model than a whole
+W = 8 um device. With the mirror whole and everything else as drawn the schematic gives
+82.7 dB at tt, and with the units 80.9 dB and the mirror node 9 mV higher. We keep the
+units for the matching.
+
+``signoff run signoff/caber_int1.toml`` checks DRC, LVS and the int1_gain row on the
+extracted netlist. The bias, int2 and the feedback block in int1_ac are their schematics.
+int1_ac on the extraction against the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - fu (MHz)
+     - Phase margin (deg)
+   * - tt
+     - 80.9 against 80.9
+     - 1.77 against 2.02
+     - 71.3 against 71.6
+   * - ss_cold
+     - 80.3 against 80.3
+     - 1.35 against 1.53
+     - 68.8 against 69.5
+   * - ff_hot
+     - 80.2 against 80.2
+     - 2.47 against 2.84
+     - 70.7 against 70.5
+
+The wiring lowers fu by about 12 %
+   The extraction puts 115 fF on v1, 84 fF of it to vss. About 45 fF of that is what Magic
+   extracts between the MIM's plates beside the device itself, and the rest is the v1 tracks,
+   which run the width of the block to reach the MIM. The fold nodes carry about 80 fF each.
+
+int1_ac gave no figures on the extraction
+   Its per-device noise shares named schematic devices (``xint1.xminp`` and the like), which
+   the flat extraction does not have, so ngspice stopped on them and signoff voided the run.
+   The bench keeps the total input noise and no longer prints the shares.
+
+Offset 1.82 mV sigma with the units written as m = n
+   With m alone the kit draws each instance's mismatch for a single finger. With
+   m = mult = n the draw is divided by sqrt(n), as for n separate units, and the offset is
+   0.46 mV sigma over 30 samples at tt.
+
+The pair's wells broke LU.3
+   A tap on one side of an 11-finger group leaves its far fingers more than 15 um away.
+   Each group has a well tap on both sides, and the mirror units a tap after each.
+
 Comparator
 ----------
 
