@@ -356,7 +356,7 @@ inverters, the reset switch and the NMOS cascodes, then the sinks with their rep
 the tail capacitor, then the input pair, and at the top the PMOS tail, mirror, cascodes,
 replica feed and reset switch in one n-well. The resistor strings stand to the right of the
 rows and reach the lowest and the highest channel, and the 1 pF MIM stands beyond them.
-The block is 303.48 um by 130.0 um (39452 um\ :sup:`2`).
+The block is 284.98 um by 130.0 um (37047 um\ :sup:`2`).
 
 Each side of the pair is two groups of 11 fingers that share their stripes, A B B A between
 dummies. The A groups sit in n-wells of their own and the two B groups share one, each on
@@ -388,19 +388,19 @@ int1_ac on the extraction against the schematic:
      - Phase margin (deg)
    * - tt
      - 80.9 against 80.9
-     - 1.77 against 2.02
+     - 1.78 against 2.02
      - 71.3 against 71.6
    * - ss_cold
      - 80.3 against 80.3
-     - 1.35 against 1.53
-     - 68.8 against 69.5
+     - 1.36 against 1.53
+     - 68.7 against 69.5
    * - ff_hot
      - 80.2 against 80.2
-     - 2.47 against 2.84
-     - 70.7 against 70.5
+     - 2.48 against 2.84
+     - 70.6 against 70.5
 
 The wiring lowers fu by about 12 %
-   The extraction puts 115 fF on v1, 84 fF of it to vss. About 45 fF of that is what Magic
+   The extraction puts 113 fF on v1, 81 fF of it to vss. About 45 fF of that is what Magic
    extracts between the MIM's plates beside the device itself, and the rest is the v1 tracks,
    which run the width of the block to reach the MIM. The fold nodes carry about 80 fF each.
 

@@ -322,7 +322,7 @@ array set segment {}
 foreach string $stripes {
     lassign [dict get $strings $string] cell
     lassign [dict get $resistors $cell] model width length
-    set x [expr {$x + ($last_width + $width) / 2.0 + 1.0}]
+    set x [expr {$x + ($last_width + $width) / 2.0 + 0.5}]
     set last_width $width
     box values [grid $x]um [grid $middle]um [grid $x]um [grid $middle]um
     getcell caber_int1_$cell child 0 0
