@@ -46,8 +46,8 @@ proc tap {well x y1 y2} {
 # Device cells
 # Each unit is drawn once by the kit's generator, centred on its own origin, with S/D stripes that
 # alternate from a drain stripe on the left and a gate contact on every finger above and below.
-# Gates of 0.35 um and shorter get their lower contact only, since a lone upper one is below the
-# m1 area rule, so they sit in rows whose gates are wired downwards.
+# Gates of 0.35 um and shorter get a lower contact only, because the m1 of an unused contact on them
+# is under the m1 area rule, so they sit in rows whose gates are wired downwards.
 # Each side of the mirror is two units, so its W is twice the width here.
 set devices {
     input   {sky130_fd_pr__pfet_01v8     10   2    11 {}}
