@@ -54,7 +54,7 @@ idle-sense: rtl
 	grep -h "idle_sense" build/idle_sense.txt
 
 # drawn blocks, from the kit's device generators in Magic
-DRAWN := caber_int2
+DRAWN := caber_int2 caber_feedback
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

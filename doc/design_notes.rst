@@ -96,8 +96,8 @@ Bits built with nf read 7 % off at ff_hot
    ff_hot and 2.81 % at ss_cold, over the 2.8 % row. The kit scales its corner shift of
    Vth by the device's whole width, so a 36-finger device and a single unit moved apart
    at the ff and ss corners (a 2-finger device carried 1.88 and 2.14 times a single unit
-   at ff and ss, 2.00 at tt). The bits use the kit device with m = mult = n, which scales
-   exactly and keeps the kit's mismatch draw divided by sqrt(n).
+   at ff and ss, 2.00 at tt). A bit of n units is now n separate stacks of single-finger
+   devices, as they are drawn, each with its own mismatch draw.
 
 Copy ratios a few percent off
    PMOS copies of other widths do not carry the same current per micrometre. The I2 and
@@ -334,6 +334,64 @@ int2_gain failed while the bias and the comparator were listed without a layout
    counts as a failure. ``signoff/caber_int2.toml`` brings their schematics in with
    ``[spice] include`` instead, and each run's ``cells.spice`` holds only int2's
    extraction.
+
+Feedback layout
+---------------
+
+.. image:: caber_feedback_layout.png
+   :width: 50%
+
+``layout/caber_feedback.tcl`` draws the feedback block in Magic with the kit's device
+generators, and ``make layout`` writes ``build/layout/caber_feedback.gds``. The unit array
+fills the lower half. It is one column of five-device stacks, whose drains and gates run
+left on m1 to m2 trunks and whose sources run right on m2 to a vss trunk of their own.
+Above it stand two NMOS rows and four PMOS rows over channels of m3 tracks, wired as in
+int2, and every trunk stands in one column on the left. The block is 136.0 um by
+296.5 um (40329 um\ :sup:`2`).
+
+The array holds the 36 fixed units, the 31 trim units and the 42 reference stacks of
+XREFERENCE and XDIODE, three to a row, with a dummy stack at each end. It is mirrored
+about its centre row, which holds trim0's unit, so that every bit's centroid lies on that
+row. The reference and diode rows take the seven rows on either side of the centre, in an
+order that puts both of their centroids there as well. The start replica stands outside
+the top dummy. The PMOS copies are interdigitated over two facing rows in common centroid,
+with the I2 copy, the Ispan/10 copy and a dummy near the centres and a dummy at each end.
+
+``signoff run signoff/caber_feedback.toml`` checks DRC, LVS and the trim_step row on the
+extracted netlist, with the bias as its schematic. feedback_dc is a DC bench, so the
+extraction, which adds only capacitance, gives exactly the schematic's figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step (%)
+     - Ispan at code 13 (nA)
+   * - tt
+     - 2.781
+     - 520.5
+   * - ss_cold
+     - 2.779
+     - 440.7
+   * - ff_hot
+     - 2.781
+     - 645.5
+
+Dummy stacks failed LVS
+   The dummy stacks had their gates and outer stripes on vss but their four inner nodes
+   free, so they were not shorted dummies and LVS counted ten NMOS more in the layout.
+   Every stripe of a dummy stack is now tied to its gate bar.
+
+Two vdd stubs broke m2 spacing on a shared track
+   A net found in both groups of a channel first took one track between them. Stubs of vdd
+   rising and falling to that track came 0.12 um apart, which m2.2 flags on one net too.
+   Each group now has its own tracks, and the two meet on the net's trunk.
+
+Diffusion stood more than 15 um from a tap
+   With its middle taps 27 rows apart the array broke LU.2, and the PMOS row that holds the
+   12 um boost device broke LU.3. The taps in the array are now at most 15 rows apart, the
+   devices of a row line up on its gate side, and taps cross the channels on both sides of
+   the tall rows.
 
 Comparator
 ----------
