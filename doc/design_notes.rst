@@ -96,8 +96,8 @@ Bits built with nf read 7 % off at ff_hot
    ff_hot and 2.81 % at ss_cold, over the 2.8 % row. The kit scales its corner shift of
    Vth by the device's whole width, so a 36-finger device and a single unit moved apart
    at the ff and ss corners (a 2-finger device carried 1.88 and 2.14 times a single unit
-   at ff and ss, 2.00 at tt). A bit of n units is now n separate stacks of single-finger
-   devices, as they are drawn, each with its own mismatch draw.
+   at ff and ss, 2.00 at tt). A bit of n units is now one stack of single-finger devices
+   with m = mult = n, and the layout straps its n drawn stacks at every junction to match.
 
 Copy ratios a few percent off
    PMOS copies of other widths do not carry the same current per micrometre. The I2 and
@@ -352,10 +352,10 @@ Feedback layout
 ``layout/caber_feedback.tcl`` draws the feedback block in Magic with the kit's device
 generators, and ``make layout`` writes ``build/layout/caber_feedback.gds``. The unit array
 fills the lower half. It is one column of five-device stacks, whose drains and gates run
-left on m1 to m2 trunks and whose sources run right on m2 to a vss trunk of their own.
-Above it stand two NMOS rows and four PMOS rows over channels of m3 tracks, wired as in
-int2, and every trunk stands in one column on the left. The block is 136.0 um by
-296.5 um (40329 um\ :sup:`2`).
+left on m1 to m2 trunks and whose sources run right to a vss trunk of their own, on m2
+from the unit rows and on m3 from the reference rows. Above it stand two NMOS rows and
+four PMOS rows over channels of m3 tracks, wired as in int2, and every trunk stands in
+one column on the left. The block is 140.08 um by 296.54 um (41539 um\ :sup:`2`).
 
 The array holds the 36 fixed units, the 31 trim units and the 42 reference stacks of
 XREFERENCE and XDIODE, three to a row, with a dummy stack at each end. It is mirrored
@@ -364,6 +364,20 @@ row. The reference and diode rows take the seven rows on either side of the cent
 order that puts both of their centroids there as well. The start replica stands outside
 the top dummy. The PMOS copies are interdigitated over two facing rows in common centroid,
 with the I2 copy, the Ispan/10 copy and a dummy near the centres and a dummy at each end.
+
+The stacks of one group (the fixed part, each trim bit, the reference diode and the unit
+gate diode) are strapped at each of their four junctions, so the group's devices are
+parallel at every series position. This is the schematic's form, one stack per group
+with m = mult = n on each device. LVS merges the parallel devices and compares their
+number with m, and a simulator can merge the extracted devices of a group into five.
+The unit devices stand 1.42 um apart, which leaves room at every unit junction for a
+vertical m2 strap for the fixed part and for each trim bit but trim0, which has one unit.
+A via drops from the junction's m1 jumper to the strap of the row's group. The three
+stacks of a reference row stand 0, 36 and 65 um from the array's left edge, so that the
+unit straps pass over one of their gates. Each reference junction has one m2 strap for
+the reference diode and one for the unit gate diode, and the straps of the three stacks
+are joined by m3 links in the gaps between the rows around the centre. The reference
+rows carry their sources on m3, because the straps cross them on m2.
 
 ``signoff run signoff/caber_feedback.toml`` checks DRC, LVS and the trim_step row on the
 extracted netlist, with the bias as its schematic. feedback_dc is a DC bench, so the

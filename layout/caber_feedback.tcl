@@ -82,13 +82,13 @@ foreach {name spec} $devices {
 load caber_feedback
 
 # Stacks
-# Devices in series stand 0.4 um apart, their facing stripes joined on m1 and their gate bars joined
+# Devices in series stand gap um apart, their facing stripes joined on m1 and their gate bars joined
 # on the side given. Returns the outer stripes, the gate bar's height and the stack's right end.
-proc stack {name x y side} {
+proc stack {name x y side {gap 0.4}} {
     global devices
     lassign [dict get $devices $name] model width length count
     set to_contact [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
-    set pitch [expr {$length + 0.98}]
+    set pitch [expr {$length + 0.58 + $gap}]
 
     # The generator centres a unit on its bounding box, which a missing lower contact makes lopsided.
     set lift [expr {$length < 0.4 ? ($to_contact + 0.035) / 2.0 : 0}]
@@ -258,12 +258,45 @@ proc stub {channel net x y} {
     lappend reach($channel,$net) $x
 }
 
+# Junction centres of a stack, left to right
+proc junctions {name x gap} {
+    global devices
+    lassign [dict get $devices $name] model width length count
+    set pitch [expr {$length + 0.58 + $gap}]
+    set centres {}
+    for {set i 1} {$i < $count} {incr i} {
+        lappend centres [expr {$x + 0.29 + $i * $pitch - ($pitch - $length) / 2.0}]
+    }
+    return $centres
+}
+
 # Array stacks
 # Drains and gates run left on m1 to their trunks, sources right on m2 to a vss trunk of their own.
 # Reference stacks are diodes, drain tied to gate, with one gate line along the row.
-set unit_pitch [expr {[lindex [dict get $devices unit] 2] + 0.98}]
-set array_end [expr {$left + 5 * $unit_pitch - 0.4}]
+set unit_gap 1.42
+set unit_pitch [expr {[lindex [dict get $devices unit] 2] + 0.58 + $unit_gap}]
+set array_end [expr {$left + 5 * $unit_pitch - $unit_gap}]
 set array_vss [expr {$array_end + 1.0}]
+
+# Straps
+# The stacks of a group are joined at every junction by an m2 strap of their own, so that they are
+# parallel device by device and the extraction merges them. A unit junction holds one strap for the
+# fixed part and one for each trim bit but trim0, a reference junction one each for r and g.
+# The three stacks of a reference row stand where the unit straps pass over one of their gates, clear
+# of their own straps and source vias. Their straps are joined by m3 links between the rows.
+set strap_pitch 0.4
+set link_pitch 0.42
+set unit_slots {f 1 2 3 4}
+set reference_slots {r g}
+set reference_offsets {0 36 65}
+set straps {}
+set links {}
+
+proc strap_via {group x y} {
+    global straps
+    dict lappend straps [list $group [grid $x]] $y
+}
+
 foreach item $array_rows {
     lassign $item row y
     if {$row eq "t"} {
@@ -276,11 +309,20 @@ foreach item $array_rows {
     }
     if {$row in {r g}} {
         set net [dict get $array_nets $row]
-        for {set i 0} {$i < 3} {incr i} {
-            lassign [stack reference [expr {$left + 40 * $i}] $y 1] drain source bar end
+        set slot [expr {([lsearch $reference_slots $row] - 0.5) * $link_pitch}]
+        foreach offset $reference_offsets {
+            set x [expr {$left + $offset}]
+            lassign [stack reference $x $y 1] drain source bar end
             rect m1 [expr {$drain - 0.115}] $y [expr {$drain + 0.2}] [expr {$bar + 0.115}]
             via1 $source $y
-            if {$i == 0} {
+            via2 $source $y
+            set k 0
+            foreach junction [junctions reference $x 0.4] {
+                strap_via $row [expr {$junction + $slot}] $y
+                dict set links [list $row $k] $offset [grid [expr {$junction + $slot}]]
+                incr k
+            }
+            if {$offset == 0} {
                 set first $source
             }
         }
@@ -288,10 +330,24 @@ foreach item $array_rows {
         rect m1 [expr {$gate_x - 0.2}] [expr {$bar - 0.115}] [expr {$end - 0.31}] [expr {$bar + 0.115}]
         via1 $gate_x $bar h
         lappend reach(trunk,$net) $bar
-        rect m2 [expr {$first - 0.13}] [expr {$y - 0.14}] [expr {$array_vss + 0.15}] [expr {$y + 0.14}]
+
+        # Sources on m3, because the straps cross this row on m2
+        rect m3 [expr {$first - 0.19}] [expr {$y - 0.15}] [expr {$array_vss + 0.19}] [expr {$y + 0.15}]
+        via2 $array_vss $y
+        lappend reach(array,vss) $y
         continue
     }
-    lassign [stack [expr {$row eq "s" ? "replica" : "unit"}] $left $y 1] drain source bar end
+    if {$row eq "s"} {
+        lassign [stack replica $left $y 1] drain source bar end
+    } else {
+        lassign [stack unit $left $y 1 $unit_gap] drain source bar end
+    }
+    if {$row in $unit_slots} {
+        set slot [expr {([lsearch $unit_slots $row] - ([llength $unit_slots] - 1) / 2.0) * $strap_pitch}]
+        foreach junction [junctions unit $left $unit_gap] {
+            strap_via $row [expr {$junction + $slot}] $y
+        }
+    }
     if {$row eq "d"} {
         for {set i 0} {$i < 5} {incr i} {
             set stripe [expr {$drain + $unit_pitch * $i}]
@@ -313,6 +369,49 @@ foreach item $array_rows {
     via1 $source $y
     rect m2 [expr {$source - 0.13}] [expr {$y - 0.14}] [expr {$array_vss + 0.15}] [expr {$y + 0.14}]
     lappend reach(array,vss) $y
+}
+
+# Reference links, one to a gap between the rows around the centre
+set reference_ys {}
+foreach item $array_rows {
+    lassign $item row y
+    if {$row in $reference_slots} {
+        lappend reference_ys $y
+    }
+}
+set block {}
+foreach item $array_rows {
+    set y [lindex $item 1]
+    if {$y >= [tcl::mathfunc::min {*}$reference_ys] && $y <= [tcl::mathfunc::max {*}$reference_ys]} {
+        lappend block $y
+    }
+}
+set first_gap [expr {([llength $block] - 1 - [dict size $links]) / 2}]
+set link_ys {}
+set index $first_gap
+dict for {key columns} $links {
+    set y [expr {([lindex $block $index] + [lindex $block [expr {$index + 1}]]) / 2.0}]
+    set xs [dict values $columns]
+    foreach x $xs {
+        via2 $x $y
+        dict lappend link_ys [list [lindex $key 0] $x] $y
+    }
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {$y - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] [expr {$y + 0.15}]
+    incr index
+}
+
+# Strap columns
+dict for {key ys} $straps {
+    set x [lindex $key 1]
+    foreach y $ys {
+        via1 $x $y
+    }
+    if {[dict exists $link_ys $key]} {
+        lappend ys {*}[dict get $link_ys $key]
+    }
+    rect m2 [expr {$x - 0.13}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] \
+        [expr {$x + 0.13}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
 }
 set ys $reach(array,vss)
 rect m2 [expr {$array_vss - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \

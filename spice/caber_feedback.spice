@@ -3,26 +3,28 @@
 * trim unit, five long devices in series
 * W 0.5 a unit, because the ss models fail at W 0.42 L 20 (Pclm negative)
 * 50 um2 of gate a unit at W/L 1/200 keeps 12 nA in strong inversion for monotonic steps
-* A bit of n units is n instances of this stack, each with its own mismatch draws, as in the drawn array.
-* The units stay single-finger devices: the kit scales its corner shift of Vth by the device's whole
-* width, so one 36-finger device moved 9 % against a single unit at ff.
-.subckt caber_feedback_unit drain gate vss
-XM1 drain gate a vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XM2 a gate b vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XM3 b gate c vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XM4 c gate d vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XM5 d gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* A bit of n units is this stack with m = mult = n at each device. The kit divides the device's one
+* mismatch draw by sqrt(mult), which matches the sum of n separate units, and the drawn array straps
+* a group's units at every junction, so its n devices at each position are parallel there too.
+* nf = n would be wrong here: the kit scales its corner shift of Vth by the device's whole width,
+* so a 36-finger device moved 9 % against a single unit at ff.
+.subckt caber_feedback_unit drain gate vss units=1
+XM1 drain gate a vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM2 a gate b vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM3 b gate c vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM4 c gate d vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM5 d gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends caber_feedback_unit
 
 * reference stack, the unit's five devices at L 4
 * At L 4 a stack carries about 4.3 times the unit's current on 1/25 of its gate, so a diode of them charges
 * in under 1 us. The ratio moves with the corner (3.9 at ss_cold, 4.6 at ff_hot), which the trim takes out.
-.subckt caber_feedback_reference drain gate vss
-XM1 drain gate a vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XM2 a gate b vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XM3 b gate c vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XM4 c gate d vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XM5 d gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+.subckt caber_feedback_reference drain gate vss units=1
+XM1 drain gate a vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM2 a gate b vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM3 b gate c vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM4 c gate d vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM5 d gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 m={units} mult={units} as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends caber_feedback_reference
 
 .subckt caber_feedback vdd vss v1 v2 vdump q qb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc
@@ -58,53 +60,13 @@ XREFP reference_gate vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.95 L=4 as=1.145
 * level shift, at the follower's current density, L 2 against drain-induced offset
 XLEVEL reference_gate reference_gate reference vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * 21 stacks at 1 uA sit near the units' gate voltage at 12 nA
-XREFERENCE0 reference reference vss caber_feedback_reference
-XREFERENCE1 reference reference vss caber_feedback_reference
-XREFERENCE2 reference reference vss caber_feedback_reference
-XREFERENCE3 reference reference vss caber_feedback_reference
-XREFERENCE4 reference reference vss caber_feedback_reference
-XREFERENCE5 reference reference vss caber_feedback_reference
-XREFERENCE6 reference reference vss caber_feedback_reference
-XREFERENCE7 reference reference vss caber_feedback_reference
-XREFERENCE8 reference reference vss caber_feedback_reference
-XREFERENCE9 reference reference vss caber_feedback_reference
-XREFERENCE10 reference reference vss caber_feedback_reference
-XREFERENCE11 reference reference vss caber_feedback_reference
-XREFERENCE12 reference reference vss caber_feedback_reference
-XREFERENCE13 reference reference vss caber_feedback_reference
-XREFERENCE14 reference reference vss caber_feedback_reference
-XREFERENCE15 reference reference vss caber_feedback_reference
-XREFERENCE16 reference reference vss caber_feedback_reference
-XREFERENCE17 reference reference vss caber_feedback_reference
-XREFERENCE18 reference reference vss caber_feedback_reference
-XREFERENCE19 reference reference vss caber_feedback_reference
-XREFERENCE20 reference reference vss caber_feedback_reference
+XREFERENCE reference reference vss caber_feedback_reference units=21
 
 * unit gate follower
 * Its load is a copy of the reference diode and two bias units, about 3 uA at three times the level
 * shift's width. The two units pull the gates back down after the start-up boost.
 XFOLLOWER vdd reference_gate unit_gate vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-XDIODE0 unit_gate unit_gate vss caber_feedback_reference
-XDIODE1 unit_gate unit_gate vss caber_feedback_reference
-XDIODE2 unit_gate unit_gate vss caber_feedback_reference
-XDIODE3 unit_gate unit_gate vss caber_feedback_reference
-XDIODE4 unit_gate unit_gate vss caber_feedback_reference
-XDIODE5 unit_gate unit_gate vss caber_feedback_reference
-XDIODE6 unit_gate unit_gate vss caber_feedback_reference
-XDIODE7 unit_gate unit_gate vss caber_feedback_reference
-XDIODE8 unit_gate unit_gate vss caber_feedback_reference
-XDIODE9 unit_gate unit_gate vss caber_feedback_reference
-XDIODE10 unit_gate unit_gate vss caber_feedback_reference
-XDIODE11 unit_gate unit_gate vss caber_feedback_reference
-XDIODE12 unit_gate unit_gate vss caber_feedback_reference
-XDIODE13 unit_gate unit_gate vss caber_feedback_reference
-XDIODE14 unit_gate unit_gate vss caber_feedback_reference
-XDIODE15 unit_gate unit_gate vss caber_feedback_reference
-XDIODE16 unit_gate unit_gate vss caber_feedback_reference
-XDIODE17 unit_gate unit_gate vss caber_feedback_reference
-XDIODE18 unit_gate unit_gate vss caber_feedback_reference
-XDIODE19 unit_gate unit_gate vss caber_feedback_reference
-XDIODE20 unit_gate unit_gate vss caber_feedback_reference
+XDIODE unit_gate unit_gate vss caber_feedback_reference units=21
 XPULLC0 unit_gate vbnc pull_cascode0 vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XPULL0 pull_cascode0 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XPULLC1 unit_gate vbnc pull_cascode1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -133,99 +95,38 @@ XBOOST boost vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 as=3.48 ad=3.48 ps
 XBOOSTSWITCH reference_gate start_b boost vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * fixed part, 36 units
-XFIXED0 dac unit_gate vss caber_feedback_unit
-XFIXED1 dac unit_gate vss caber_feedback_unit
-XFIXED2 dac unit_gate vss caber_feedback_unit
-XFIXED3 dac unit_gate vss caber_feedback_unit
-XFIXED4 dac unit_gate vss caber_feedback_unit
-XFIXED5 dac unit_gate vss caber_feedback_unit
-XFIXED6 dac unit_gate vss caber_feedback_unit
-XFIXED7 dac unit_gate vss caber_feedback_unit
-XFIXED8 dac unit_gate vss caber_feedback_unit
-XFIXED9 dac unit_gate vss caber_feedback_unit
-XFIXED10 dac unit_gate vss caber_feedback_unit
-XFIXED11 dac unit_gate vss caber_feedback_unit
-XFIXED12 dac unit_gate vss caber_feedback_unit
-XFIXED13 dac unit_gate vss caber_feedback_unit
-XFIXED14 dac unit_gate vss caber_feedback_unit
-XFIXED15 dac unit_gate vss caber_feedback_unit
-XFIXED16 dac unit_gate vss caber_feedback_unit
-XFIXED17 dac unit_gate vss caber_feedback_unit
-XFIXED18 dac unit_gate vss caber_feedback_unit
-XFIXED19 dac unit_gate vss caber_feedback_unit
-XFIXED20 dac unit_gate vss caber_feedback_unit
-XFIXED21 dac unit_gate vss caber_feedback_unit
-XFIXED22 dac unit_gate vss caber_feedback_unit
-XFIXED23 dac unit_gate vss caber_feedback_unit
-XFIXED24 dac unit_gate vss caber_feedback_unit
-XFIXED25 dac unit_gate vss caber_feedback_unit
-XFIXED26 dac unit_gate vss caber_feedback_unit
-XFIXED27 dac unit_gate vss caber_feedback_unit
-XFIXED28 dac unit_gate vss caber_feedback_unit
-XFIXED29 dac unit_gate vss caber_feedback_unit
-XFIXED30 dac unit_gate vss caber_feedback_unit
-XFIXED31 dac unit_gate vss caber_feedback_unit
-XFIXED32 dac unit_gate vss caber_feedback_unit
-XFIXED33 dac unit_gate vss caber_feedback_unit
-XFIXED34 dac unit_gate vss caber_feedback_unit
-XFIXED35 dac unit_gate vss caber_feedback_unit
+XFIXED dac unit_gate vss caber_feedback_unit units=36
 
 * trim0, 1 unit
-XTRIM0 trim0_drain unit_gate vss caber_feedback_unit
+XTRIM0 trim0_drain unit_gate vss caber_feedback_unit units=1
 * The bit's current is steered, never stopped: off, it flows to vdd through XDUMP0, whose source sits near
 * vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH0 dac trim0_on trim0_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XDUMP0 vdd trim0_b trim0_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim1, 2 units
-XTRIM1_0 trim1_drain unit_gate vss caber_feedback_unit
-XTRIM1_1 trim1_drain unit_gate vss caber_feedback_unit
+XTRIM1 trim1_drain unit_gate vss caber_feedback_unit units=2
 * The bit's current is steered, never stopped: off, it flows to vdd through XDUMP1, whose source sits near
 * vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH1 dac trim1_on trim1_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XDUMP1 vdd trim1_b trim1_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim2, 4 units
-XTRIM2_0 trim2_drain unit_gate vss caber_feedback_unit
-XTRIM2_1 trim2_drain unit_gate vss caber_feedback_unit
-XTRIM2_2 trim2_drain unit_gate vss caber_feedback_unit
-XTRIM2_3 trim2_drain unit_gate vss caber_feedback_unit
+XTRIM2 trim2_drain unit_gate vss caber_feedback_unit units=4
 * The bit's current is steered, never stopped: off, it flows to vdd through XDUMP2, whose source sits near
 * vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH2 dac trim2_on trim2_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XDUMP2 vdd trim2_b trim2_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim3, 8 units
-XTRIM3_0 trim3_drain unit_gate vss caber_feedback_unit
-XTRIM3_1 trim3_drain unit_gate vss caber_feedback_unit
-XTRIM3_2 trim3_drain unit_gate vss caber_feedback_unit
-XTRIM3_3 trim3_drain unit_gate vss caber_feedback_unit
-XTRIM3_4 trim3_drain unit_gate vss caber_feedback_unit
-XTRIM3_5 trim3_drain unit_gate vss caber_feedback_unit
-XTRIM3_6 trim3_drain unit_gate vss caber_feedback_unit
-XTRIM3_7 trim3_drain unit_gate vss caber_feedback_unit
+XTRIM3 trim3_drain unit_gate vss caber_feedback_unit units=8
 * The bit's current is steered, never stopped: off, it flows to vdd through XDUMP3, whose source sits near
 * vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH3 dac trim3_on trim3_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XDUMP3 vdd trim3_b trim3_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim4, 16 units
-XTRIM4_0 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_1 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_2 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_3 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_4 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_5 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_6 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_7 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_8 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_9 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_10 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_11 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_12 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_13 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_14 trim4_drain unit_gate vss caber_feedback_unit
-XTRIM4_15 trim4_drain unit_gate vss caber_feedback_unit
+XTRIM4 trim4_drain unit_gate vss caber_feedback_unit units=16
 * The bit's current is steered, never stopped: off, it flows to vdd through XDUMP4, whose source sits near
 * vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH4 dac trim4_on trim4_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
