@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/caber_read.sim.channel/spec/channel/tt/run.log
 
-.PHONY: all rtl layout layout-picture channel crossings idle-sense logic-bench python-packages model-tests signoff test clean
+.PHONY: all rtl layout extracted layout-picture channel crossings idle-sense logic-bench python-packages model-tests signoff test clean
 
 all: rtl
 
@@ -38,18 +38,18 @@ logic-bench: build/rtl/logic_tb.vvp
 # whole channel at typical: the search, then P and AP of both banks
 # A missed row does not stop this target; rows are judged by make test.
 channel:
-	@$(MAKE) -s rtl
+	@$(MAKE) -s rtl layout extracted
 	@echo "Simulating the whole channel at tt: the start-up search, then P and AP of both banks."
 	@echo "This takes about 5 minutes. The full ngspice log goes to $(CHANNEL_RUN)."
 	@signoff sim signoff/caber_read.toml channel --corner tt --samples 0 > build/channel.log 2>&1 || true
 	@$(PYTHON) benches/channel_table.py $(CHANNEL_RUN) || { tail -20 build/channel.log; exit 1; }
 
 # block benches at the crossings of supply, temperature and the passives' corners, outside CI
-crossings: rtl
+crossings: rtl layout extracted
 	bash records/crossings.sh
 
 # P 200k after a short gap and after 20 us of idle, in four mismatch samples, outside CI
-idle-sense: rtl
+idle-sense: rtl layout extracted
 	signoff sim records/caber_records.toml idle_sense --corner tt --samples 4 > build/idle_sense.txt 2>&1 || true
 	grep -h "idle_sense" build/idle_sense.txt
 
@@ -64,6 +64,14 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
+# extracted netlists of the drawn blocks with parallel devices merged, which the channel's benches simulate
+extracted: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds layout/merge_parallel.py
+	mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	$(PYTHON) layout/merge_parallel.py build/extracted/$*.spice $@
+
 # pictures for the docs, committed with the script
 layout-picture: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
@@ -74,13 +82,13 @@ python-packages:
 model-tests: python-packages
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout extracted
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-test: rtl layout model-tests signoff
+test: rtl layout extracted model-tests signoff
 
 clean:
 	rm -rf build

@@ -62,5 +62,8 @@ if supply - v2_high < rail_margin
   let rail_margin = supply - v2_high
 end
 echo "rail_margin_v = $&rail_margin"
+
+* CPU time of the transient, for the bench's time limit
+rusage trantime
 .endc
 .end

@@ -3,6 +3,9 @@
 
 .include ../spice/caber_channel.spice
 
+* KLU solves the extracted channel in about three quarters of the default solver's time, with the same counts
+.options klu
+
 * clock, 100 MHz through the clock driver's resistance
 Vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 Rclock clock_source clk 200

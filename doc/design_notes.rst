@@ -549,3 +549,13 @@ Integrators 167 mV from vcm after 8 reset cycles from the rails
 Channel runs took 77 s of CPU per simulated microsecond
    The kit's ``reltol=1e-4`` option, set for every simulation, cost a third of the time.
    With the default tolerance a microsecond takes about 50 s.
+
+The extracted channel ran four to five times slower than the schematic
+   Magic extracts every unit and finger as a device of its own. The feedback array alone gave
+   545 devices with private inner nodes, and 3 us of the channel took 350 s of CPU against
+   65 s on the schematic. The array now straps the inner nodes of every group's stacks, so
+   each group is one stack of parallel devices, and ``make extracted`` merges parallel
+   identical devices into one with m = mult = n (``layout/merge_parallel.py``). With KLU as
+   the solver the extracted channel at tt takes 378 s for its 17.8 us, against 523 s with
+   the default solver, with the same counts. Bypass and ``xtrtol=7`` halved the time again
+   but moved the counts (sep_large 8 against 13), so they are not used.

@@ -133,6 +133,7 @@ def sense_deck(senses, supply, name):
     sources = "\n".join(f"V{key}_drive {key}_drive 0 {pwl(points)}" for key, points in waves.items())
     return preamble(f"transistor senses {name}") + f"""
 .include {CHANNEL}
+.options klu
 Vdd vdd 0 {{vdd}}
 Vclock clock_source 0 pulse(0 {{vdd}} {FIRST_RISE - edge / 2} {edge} {edge} {PERIOD / 2 - edge} {PERIOD})
 Rclock clock_source clk 200
