@@ -558,4 +558,5 @@ The extracted channel ran four to five times slower than the schematic
    identical devices into one with m = mult = n (``layout/merge_parallel.py``). With KLU as
    the solver the extracted channel at tt takes 378 s for its 17.8 us, against 523 s with
    the default solver, with the same counts. Bypass and ``xtrtol=7`` halved the time again
-   but moved the counts (sep_large 8 against 13), so they are not used.
+   but moved the counts (sep_large 8 against 12 at tt, with int1 and int2 extracted and the
+   feedback schematic), so they are not used.
