@@ -46,7 +46,7 @@ proc tap {net y x1 x2} {
 set devices {
     unit        {sky130_fd_pr__nfet_01v8     0.5  20   5}
     reference   {sky130_fd_pr__nfet_01v8     0.5  4    5}
-    replica     {sky130_fd_pr__nfet_01v8     0.5  14   5}
+    replica     {sky130_fd_pr__nfet_01v8     0.5  13.5   5}
     sink        {sky130_fd_pr__nfet_01v8     0.5  20   1}
     ncasc       {sky130_fd_pr__nfet_01v8     0.5  5    1}
     pull        {sky130_fd_pr__nfet_01v8     2    4    1}

@@ -75,13 +75,14 @@ XPULL1 pull_cascode1 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58
 * start-up boost
 * A unit's channel fills through its own 12 nA, about 4 us after a step of its gate. While start is high,
 * 3 uA more in the reference lifts the unit gates by about 0.14 V and the channels fill several times
-* faster. A unit at L 14 fills in about half the time and then pulls start low, before the units overfill.
+* faster. A unit at L 13.5 fills in about half the time and then pulls start low, before the units overfill.
+* L 13.5 was found on the extracted block, whose strapped units fill more slowly than the replica.
 * At rest the replica's 17 nA holds start low against the 7 nA load, so the boost stays off.
-XREPLICA1 start unit_gate replica1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=14 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XREPLICA2 replica1 unit_gate replica2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=14 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XREPLICA3 replica2 unit_gate replica3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=14 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XREPLICA4 replica3 unit_gate replica4 vss sky130_fd_pr__nfet_01v8 W=0.5 L=14 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XREPLICA5 replica4 unit_gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=14 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XREPLICA1 start unit_gate replica1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=13.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XREPLICA2 replica1 unit_gate replica2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=13.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XREPLICA3 replica2 unit_gate replica3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=13.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XREPLICA4 replica3 unit_gate replica4 vss sky130_fd_pr__nfet_01v8 W=0.5 L=13.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XREPLICA5 replica4 unit_gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=13.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * three in series, because the lvt model stops at L 20
 XSTARTLOAD0 start vbp start_load1 vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSTARTLOAD1 start_load1 vbp start_load2 vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
