@@ -21,6 +21,7 @@ REFERENCE_MV = 16.0
 PERIOD = 10e-9
 FIRST_RISE = 2e-9
 RESET_CYCLES = 8
+SETTLE_CYCLES = 100
 SENSE_CYCLES = 160
 CONFIGURATION = ROOT / "signoff" / "caber_read.toml"
 OFFSET_ROW = "int1_offset_3sigma"
@@ -108,28 +109,37 @@ def sense_deck(senses, supply, name):
     """Transistor senses, one after another, with rst_int, cal, trim and the input from bench sources.
 
     Each sense is a tuple (cal, input_mv, code). Sources change while the integrators are held.
+    The sources start at the first sense's values, and a sense whose input or mux differs from
+    the one before is held in reset SETTLE_CYCLES longer, so every sense starts from a settled
+    input as the static model assumes. The error of a sense right after a step is the row
+    int1_step_error's.
     """
     edge = 100e-12
     release_lag = 0.5e-9
-    sense_time = SENSE_CYCLES * PERIOD
-    start = FIRST_RISE + 20 * PERIOD
-    waves = {key: [(0.0, 0.0)] for key in ("rst_int", "cal", "input", "trim0", "trim1", "trim2", "trim3", "trim4")}
-    waves["rst_int"] = [(0.0, supply)]
+    first_cal, first_input, first_code = senses[0]
+    initial = {"rst_int": supply, "cal": supply * first_cal, "input": first_input * 1e-3}
+    for bit in range(5):
+        initial[f"trim{bit}"] = supply * (first_code >> bit & 1)
+    waves = {key: [(0.0, value)] for key, value in initial.items()}
 
     def step(key, time, value):
         last = waves[key][-1][1]
         if value != last:
             waves[key] += [(time, last), (time + edge, value)]
 
-    for index, (cal, input_mv, code) in enumerate(senses):
-        begin = start + index * sense_time
+    begin = FIRST_RISE + 20 * PERIOD
+    previous = senses[0][:2]
+    for cal, input_mv, code in senses:
+        hold = RESET_CYCLES + (SETTLE_CYCLES if (cal, input_mv) != previous else 0)
+        previous = (cal, input_mv)
         step("rst_int", begin, supply)
         step("cal", begin + 2 * PERIOD, supply * cal)
         step("input", begin + 2 * PERIOD, input_mv * 1e-3)
         for bit in range(5):
             step(f"trim{bit}", begin + 2 * PERIOD, supply * (code >> bit & 1))
-        step("rst_int", begin + RESET_CYCLES * PERIOD + release_lag, 0.0)
-    stop = start + len(senses) * sense_time
+        step("rst_int", begin + hold * PERIOD + release_lag, 0.0)
+        begin += (hold - RESET_CYCLES + SENSE_CYCLES) * PERIOD
+    stop = begin
     sources = "\n".join(f"V{key}_drive {key}_drive 0 {pwl(points)}" for key, points in waves.items())
     return preamble(f"transistor senses {name}") + f"""
 .include {CHANNEL}

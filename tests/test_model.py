@@ -212,3 +212,21 @@ def test_offset_budget_comes_from_the_offset_row(tmp_path):
     garbled.write_text("[[spec\n")
     with pytest.raises(Exception):
         bench.offset_budget_mv(garbled)
+
+
+def test_sense_deck_settles_a_changed_input_and_starts_at_the_first_sense(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = bench.sense_deck([(1, 16.0, 13), (1, 16.0, 14), (0, 5.0, 14)], 1.8, "senses")
+    line = next(text for text in deck.splitlines() if text.startswith("Vrst_int_drive"))
+    values = [float(value) for value in line[line.index("pwl(") + 4:-1].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    falls = [time for (time, level), (_, after) in zip(points, points[1:]) if level > 0.9 and after < 0.9]
+    start = bench.FIRST_RISE + 20 * bench.PERIOD
+    lag = 0.5e-9
+    expected = [start + 8 * bench.PERIOD + lag,
+                start + (160 + 8) * bench.PERIOD + lag,
+                start + (320 + 108) * bench.PERIOD + lag]
+    assert falls == pytest.approx(expected, abs=1e-12)
+    cal = next(text for text in deck.splitlines() if text.startswith("Vcal_drive"))
+    assert cal.split("pwl(")[1].startswith("0 1.8 ")
