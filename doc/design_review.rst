@@ -142,15 +142,17 @@ First review
      - Configurations of kind analog need locked limits of their own names.
      - minor
      - Those limits are locked together with the layout work.
-     - The lock check. ``signoff/caber_int2.toml`` includes its locked limits; int1 and
-       the feedback block are not drawn yet.
-     - partly
+     - The lock check. ``signoff/caber_int1.toml``, ``caber_int2.toml`` and
+       ``caber_feedback.toml`` each include their locked limits.
+     - yes
    * - DR-18
      - Extracted channel runs may pass the 30-minute run limit.
      - minor
-     - Time a sense on the extracted netlist and set the bench's minutes.
-     - CI's run.
-     - no (no layout yet)
+     - Time a sense on the extracted netlist and set the bench's minutes. Parallel devices
+       of the extractions are merged and KLU solves the channel, so one extracted sense at
+       tt takes about 34 s of CPU (378 s for the channel bench's 17.8 us).
+     - CI's run, and the CPU time that the channel bench prints.
+     - yes
 
 Second reading
 --------------
@@ -196,11 +198,10 @@ Second reading
      - The separation and transfer rows are judged only on schematics, so layout coupling
        from q to v1 would not be seen.
      - serious
-     - The channel and model benches take the extracted netlist of every drawn block once
-       layout exists. Until then the rows stand as schematic figures.
-     - Pending rows with the item ``/schematic`` once layout exists.
-     - no (int2 is drawn and judged in its own configuration, the channel still takes
-       schematics)
+     - The channel and model benches take the extracted netlist of every drawn block.
+     - The separation and transfer rows of ``caber_read.toml``, run on the extractions.
+     - yes (int1, int2 and the feedback block are drawn, and every bench of
+       ``caber_read.toml`` takes their extractions)
 
 Review of the first channel
 ---------------------------

@@ -33,11 +33,25 @@ it, so each sense starts at the loop's balance. The direct path I2 is 0.79 of Is
 the same ratio to gm2 that keeps the loop out of long limit cycles with the second
 integrator's excess delay (design notes, Loop and Second integrator).
 
-int2 is drawn. `layout/caber_int2.tcl` places it in Magic with the kit's device generators,
-`make layout` writes `build/layout/caber_int2.gds`, and `signoff/caber_int2.toml` checks its
-DRC, LVS and gain on the extracted netlist. The channel still simulates every block's
-schematic, int2's without the wire-load estimates that it lost when it was drawn. int1 and
-the feedback block are not drawn yet.
+int1, int2 and the feedback block are drawn. Each has a short Magic script in `layout/`
+that places the kit's device generators, and `make layout` writes `build/layout/`. Each has
+a configuration of its own (`signoff/caber_int1.toml`, `caber_int2.toml`,
+`caber_feedback.toml`) that checks DRC, LVS and the block's row on its extraction. The
+bias and the comparator are not drawn.
+
+| block | size | area | layout |
+|---|---|---|---|
+| caber_int1 | 285.0 x 130.0 um | 37,047 um² | [picture](doc/caber_int1_layout.png) |
+| caber_int2 | 66.6 x 42.8 um | 2,847 um² | [picture](doc/caber_int2_layout.png) |
+| caber_feedback | 140.3 x 296.7 um | 41,631 um² | [picture](doc/caber_feedback_layout.png) |
+
+The areas are signoff's figures for each block's GDS. Every bench of `caber_read.toml`,
+the channel's among them, simulates the extractions of the three drawn blocks and the
+schematics of the other two. `make extracted` takes each extraction from `signoff extract`
+and merges parallel identical devices into one device with m = mult = n
+(`layout/merge_parallel.py`), because Magic lists every finger and unit apart and the
+channel then ran four to five times slower. The feedback array straps the inner nodes of
+each group's unit stacks for that reason (design notes, Feedback layout).
 
 ## Results
 
