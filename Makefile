@@ -40,7 +40,7 @@ logic-bench: build/rtl/logic_tb.vvp
 channel:
 	@$(MAKE) -s rtl layout extracted
 	@echo "Simulating the whole channel at tt: the start-up search, then P and AP of both banks."
-	@echo "This takes about 5 minutes. The full ngspice log goes to $(CHANNEL_RUN)."
+	@echo "This takes about 7 minutes. The full ngspice log goes to $(CHANNEL_RUN)."
 	@signoff sim signoff/caber_read.toml channel --corner tt --samples 0 > build/channel.log 2>&1 || true
 	@$(PYTHON) benches/channel_table.py $(CHANNEL_RUN) || { tail -20 build/channel.log; exit 1; }
 

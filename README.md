@@ -56,15 +56,17 @@ each group's unit stacks for that reason (design notes, Feedback layout).
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-23 at 05:28 UTC, which ran `signoff run` on `signoff/caber_int2.toml` and
-`signoff/caber_read.toml`. Every figure of the channel and its blocks is a **schematic**
-figure, except int2's own block figures marked extracted. The model bench's figures come
-from the **static model** and from transistor senses at the code it picks. Only SIGNOFF
-PASS would be a sign-off. `caber_int2` ended SIGNOFF PASS. `caber_read` ended SIGNOFF OPEN,
-with one row (int1's offset at three sigma) and the unbuilt parts listed in
-`signoff/pending`. Since that run a row on int1's settling after an input step
-(int1_step_error) has joined the pending list: a sense whose input stepped by 20 mV as its
-reset began reads about 3 counts low.
+2026-12-23 at 08:54 UTC (commit 225ea7b). It ran `signoff run` on the four
+configurations. `caber_int1`, `caber_int2` and `caber_feedback` ended SIGNOFF PASS, and
+`caber_read` ended SIGNOFF OPEN with two rows open in `signoff/pending`: int1's offset at
+three sigma and int1's settling after an input step. Only SIGNOFF PASS would be a
+sign-off.
+
+Every channel and block figure of `caber_read` is **extracted** for int1, int2 and the
+feedback block and **schematic** for the bias and the comparator. The model bench's own
+figures come from the **static model**. The schematic column of the last table comes from
+the same benches run with `signoff sim ... --schematic` on the same design, with the
+feedback's start-up replica at L 14 (it is 13.5 now, which acts only at power-up).
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high),
 ff_hot (1.98 V, 70 C, low) and ss_low_rc, short for the corner `ss_cold_passives_low`
@@ -75,78 +77,96 @@ one sense of each cell):
 
 | figure | tt | ss_cold | ff_hot | ss_low_rc |
 |---|---|---|---|---|
-| trim code after the search | 13 | 13 | 11 | 16 |
-| reference (16 mV) count | 74 | 75 | 75 | 74 |
-| P 200k / AP 260k counts | 48 / 40 | 49 / 40 | 49 / 40 | 48 / 39 |
-| P 100k / AP 130k counts | 82 / 68 | 83 / 69 | 82 / 68 | 82 / 68 |
-| sep_small (row: at least 5) | 8 | 9 | 9 | 9 |
-| sep_large (row: at least 5) | 14 | 14 | 14 | 14 |
-| power over a counted microsecond (row: at most 250 uW at tt) | 176 uW | 128 uW | 255 uW | 166 uW |
-| vcm peak to peak over a counted microsecond (own row: 0.1 mV) | 0.050 mV | 0.040 mV | 0.058 mV | 0.076 mV |
-| least distance of v1 or v2 from a rail | 0.86 V | 0.76 V | 0.96 V | 0.75 V |
+| trim code after the search | 13 | 13 | 11 | 15 |
+| reference (16 mV) count | 74 | 74 | 74 | 74 |
+| P 200k / AP 260k counts | 50 / 41 | 49 / 40 | 50 / 42 | 49 / 40 |
+| P 100k / AP 130k counts | 81 / 68 | 80 / 68 | 82 / 68 | 82 / 67 |
+| sep_small (row: at least 5) | 9 | 9 | 8 | 9 |
+| sep_large (row: at least 5) | 13 | 12 | 14 | 15 |
+| power over a counted microsecond (row: at most 250 uW at tt) | 187 uW | 137 uW | 265 uW | 175 uW |
+| vcm peak to peak over a counted microsecond (own row: 0.1 mV) | 0.062 mV | 0.048 mV | 0.075 mV | 0.092 mV |
+| least distance of v1 or v2 from a rail | 0.86 V | 0.76 V | 0.95 V | 0.75 V |
 
 Over five mismatch samples at tt, each trimmed by its own search, sep_small is 8 to 9 and
-the reference reads 74 in every sample.
+the reference reads 74 or 75.
 
 Power-up (`power_up` bench: vdd ramps in 0.1 us, reset is held 5 us, then the search and
 one sense of a bitline held at 16 mV):
 
 | figure | tt | ss_cold | ff_hot | ss_low_rc |
 |---|---|---|---|---|
-| trim code after the search | 13 | 13 | 11 | 16 |
-| reference count (row: 72 to 76) | 74 | 75 | 75 | 74 |
-| 16 mV on the bitline | 74 | 75 | 75 | 74 |
-| feedback current within 2 % after vdd passes 1.5 V (`bias_startup`, row: 5 us) | 3.70 us | 4.54 us | 3.04 us | 4.00 us |
+| trim code after the search | 13 | 13 | 11 | 15 |
+| reference count (row: 72 to 76) | 74 | 74 | 74 | 74 |
+| 16 mV on the bitline | 75 | 74 | 75 | 74 |
+| feedback current within 2 % after vdd passes 1.5 V (`bias_startup`, row: 5 us) | 4.10 us | 4.92 us | 3.52 us | 4.22 us |
 
-Transfer (`model` bench: the static model picks the code, transistors sense at it):
+Transfer (`model` bench: the static model picks the code, transistors sense at it and its
+neighbours, each from a settled input):
 
 | figure | tt | ss_cold | ff_hot | ss_low_rc |
 |---|---|---|---|---|
-| code kept | 14 | 15 | 12 | 17 |
-| reference count on transistors (row: 72 to 76) | 72 | 72 | 74 | 73 |
-| fit error of the 0 to 20 mV levels (row: at most 3 counts) | 0.3 | 0.3 | 0.4 | 0.8 |
-| model against transistors (row: at most 3 counts) | 1.7 | 2.6 | 1.6 | 1.9 |
-| reversals (row: 0) | 0 | 0 | 0 | 0 |
-| rail margin in those senses (row: at least 0.4 V) | 0.86 V | 0.76 V | 0.96 V | 0.75 V |
-| first high decision of a 0 mV sense after release (own row: 400 ns) | 9 ns | 9 ns | 99 ns | 9 ns |
+| code from the model / code kept | 14 / 13 | 15 / 14 | 12 / 12 | 17 / 16 |
+| reference count on transistors (row: 72 to 76) | 75 | 73 | 73 | 73 |
+| fit error of the 0 to 20 mV levels (row: at most 3 counts) | 0.4 | 0.8 | 0.4 | 1.0 |
+| model against transistors (row: at most 3 counts) | 2.0 | 1.8 | 1.9 | 2.0 |
+| rail margin in those senses (row: at least 0.4 V) | 0.86 V | 0.76 V | 0.95 V | 0.75 V |
+| first high decision of a 0 mV sense after release (own row: 400 ns) | 189 ns | 189 ns | 189 ns | 149 ns |
 | spare trim codes with int1's offset at plus and minus 1.5 mV (own row: 1) | 9 | 10 | 7 | 9 |
 
-Blocks:
+Blocks, in `caber_read`:
 
 | figure | tt | ss_cold | ff_hot | ss_low_rc | run |
 |---|---|---|---|---|---|
-| int1 gain / fu / phase margin | 81.9 dB / 2.01 MHz / 71.5 deg | 81.4 / 1.52 / 69.0 | 81.0 / 2.81 / 70.6 | 80.6 / 2.71 / 64.0 | `int1_ac` |
-| int1 input noise, 1 kHz to 1 MHz | 67.9 uV | 68.7 uV | 66.9 uV | 57.1 uV | `int1_ac` |
-| int1 offset, sigma / far ends of 3 sigma, 30 samples (own row: 1.5 mV, **open**) | 0.51 mV / -1.65 and +1.39 mV | | | | `int1_ac` |
-| int1 compression at 20 mV | 0.36 % | 0.44 % | 0.29 % | 0.43 % | `int1_dc` |
-| int2 gain / fu / phase margin | 72.3 dB / 3.43 MHz / 80.0 deg | 71.6 / 2.73 / 80.7 | 72.8 / 4.31 / 78.6 | 70.4 / 4.00 / 78.9 | `int2_ac` |
-| int2 gain / fu / phase margin, **extracted** | 73.6 dB / 3.29 MHz / 75.4 deg | 72.8 / 2.63 / 76.5 | 74.1 / 4.10 / 73.6 | | `int2_ac` in `caber_int2` |
+| int1 input noise, 1 kHz to 1 MHz | 68.2 uV | 69.4 uV | 67.3 uV | 57.9 uV | `int1_ac` |
+| int1 offset, sigma / far ends of 3 sigma, 30 samples (own row: 1.5 mV, **open**) | 0.49 mV / -1.32 and +1.65 mV | | | | `int1_ac` |
+| int1 count error after a 20 mV input step (own row: 1 count, **open**) | -3.87 | -4.19 | -3.53 | -2.69 | `int1_step` |
+| int1 compression at 20 mV | 0.36 % | 0.43 % | 0.30 % | 0.43 % | `int1_dc` |
 | comparator hysteresis / kickback at v2 | 0.064 / 0.002 mV | 0.051 / 0.002 | 0.050 / 0.002 | 0.048 / 0.002 | `comparator` |
 | comparator delay at 1 mV overdrive | 0.48 ns | 0.71 ns | 0.36 ns | 0.72 ns | `comparator` |
 | comparator offset, 3 sigma about the mean of 10 samples | -3.9 to 4.6 mV | | | | `comparator` |
 | largest / smallest trim step | 2.78 / 1.52 % | 2.78 / 1.52 % | 2.78 / 1.53 % | 2.78 / 1.51 % | `feedback_dc` |
 | smallest trim step over 10 samples | 1.48 % | | | | `feedback_dc` |
-| bias settling after vdd reaches 1.5 V | 1.97 us | 2.91 us | 1.40 us | 2.00 us | `bias_startup` |
+| bias settling after vdd reaches 1.5 V | 1.97 us | 2.91 us | 1.41 us | 2.01 us | `bias_startup` |
 | vcm / vdd | 0.491 | 0.482 | 0.495 | 0.480 | `bias_startup` |
-| v1, v2 from the rails after 8 reset cycles, from vcm (own row: 5 mV) | 2.5 mV | 3.8 mV | 3.2 mV | 3.2 mV | `reset_recovery` |
+| v1, v2 from the rails after 8 reset cycles, from vcm (own row: 5 mV) | 1.8 mV | 4.9 mV | 2.5 mV | 2.0 mV | `reset_recovery` |
 
-int2's layout is 66.6 um by 42.8 um (2847 um²). It passes the kit's DRC and Magic's,
-and LVS, and `caber_int2` ended SIGNOFF PASS.
+Extracted against schematic (extracted first):
+
+| figure | tt | ss_cold | ff_hot | ss_low_rc |
+|---|---|---|---|---|
+| sep_small | 9 / 9 | 9 / 8 | 8 / 9 | 9 / 8 |
+| sep_large | 13 / 14 | 12 / 13 | 14 / 14 | 15 / 14 |
+| transfer fit error, counts | 0.4 / 0.4 | 0.8 / 0.4 | 0.4 / 0.7 | 1.0 / 0.7 |
+| model against transistors, counts | 2.0 / 0.9 | 1.8 / 0.8 | 1.9 / 0.8 | 2.0 / 0.8 |
+| int1 gain, dB | 80.9 / 80.9 | 80.3 / 80.3 | 80.2 / 80.2 | 79.4 / 79.4 |
+| int1 fu, MHz | 1.65 / 2.02 | 1.27 / 1.53 | 2.26 / 2.84 | 2.19 / 2.73 |
+| int1 phase margin, degrees | 72.3 / 71.6 | 69.1 / 69.5 | 73.0 / 70.5 | 66.7 / 64.1 |
+| int2 gain, dB | 73.6 / 72.3 | 72.8 / 71.6 | 74.1 / 72.8 | 71.7 / 70.4 |
+| int2 fu, MHz | 3.29 / 3.43 | 2.63 / 2.73 | 4.10 / 4.31 | 3.85 / 4.00 |
+| int2 phase margin, degrees | 75.4 / 80.0 | 76.5 / 80.7 | 73.6 / 78.6 | 74.2 / 78.9 |
+
+int1's fu falls by about a fifth because its own extraction puts 113 fF on v1 and the
+feedback's another 55 fF. The model bench's static model misses the extracted channel by
+about 1 count more than the schematic one.
+
+Layout checks: each drawn block has zero DRC errors in the kit's KLayout deck and in
+Magic, and an LVS match. Each configuration's planted layout fault is caught by LVS.
 
 Logic: the self-checking bench reports 0 failures and 0 unknown outputs after reset in
 Icarus. The stock OpenROAD flow (sky130hd) routes it with 0 violations, 0.83 ns of setup
-slack and 0.10 ns of hold slack at its slow and fast corners with a 5 % derate. The four
-planted faults (two in circuits, one in the logic, one in int2's layout) are each caught.
+slack and 0.10 ns of hold slack at its slow and fast corners with a 5 % derate. The
+planted faults are each caught: two in circuits (patched in schematic and layout alike),
+one in the logic and one in each drawn block's layout.
 
-Time: `make channel` from a clean clone took 5.9 minutes of CPU for 17.8 us of simulated
-time, which holds 10 senses. CI's wall time was 1055 s on this 8-core machine (`.ci/run`
+Time: one extracted channel run took 331 to 373 s of CPU for its 17.8 us, so one sense
+(1.58 us) takes about 30 s. CI's wall time was 1162 s on this 8-core machine (`.ci/run`
 prints it).
 
 ## Running it
 
 Two commands cover the usual work. The first simulates the whole channel at the typical
-corner (the start-up search, then P and AP cells of both banks). It takes about five
-minutes and prints the trim code, the reference count and the four cells' counts as a
+corner (the start-up search, then P and AP cells of both banks) on the drawn blocks'
+extractions. It takes about seven minutes and prints the trim code, the reference count and the four cells' counts as a
 table. It exits 0 whenever the channel ran to its end; rows are judged by the second
 command.
 
