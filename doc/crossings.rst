@@ -49,9 +49,9 @@ It prints every row that each run judged, and leaves each run's output in
 Results on the extractions
 --------------------------
 
-These figures are from one run of ``make crossings`` on 2026-12-23 from 09:02 UTC (commit
-225ea7b), nominal, with int1, int2 and the feedback block
-extracted and the bias and the comparator schematic. Every row that these benches print
+These figures are from one run of ``make crossings`` on 2026-12-23 from 09:02 UTC
+(commit 225ea7b), nominal, with int1, int2 and the feedback block extracted and the bias
+and the comparator schematic. Every row that these benches print
 was met. The model bench's stretch rows (INL and histograms) print nothing yet, and
 int1_step, whose row is open at every corner, is not among the benches run here.
 
