@@ -3,6 +3,9 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+# Magic's start-up file finds the kit's technology, and the flow script the flow, through the environment
+export PDK_ROOT FLOW_HOME
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/caber_read.sim.channel/spec/channel/tt/run.log
