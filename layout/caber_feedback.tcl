@@ -440,24 +440,7 @@ foreach {net k fraction} $taps {
 rect nwell [expr {[dict get $trunks vdd] - 1.0}] [expr {$highest(2) - 1.0}] [expr {$right + 1.0}] [expr {$top + 0.5}]
 
 # Tracks and trunks
-foreach channel [dict keys $tracks] {
-    dict for {net y} [dict get $tracks $channel] {
-        set xs $reach($channel,$net)
-        if {[dict exists $trunks $net]} {
-            set trunk [dict get $trunks $net]
-            lappend xs $trunk
-            via2 $trunk $y
-            lappend reach(trunk,$net) $y
-        }
-        rect m3 [expr {min([tcl::mathfunc::min {*}$xs]) - 0.3}] [expr {$y - 0.2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
-    }
-}
-foreach {net x} $trunks {
-    set ys $reach(trunk,$net)
-    rect m2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-}
+draw_tracks
 
 # Ports, labelled on their first m3 track
 set ports {vdd vss v1 v2 vdump q qb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc}

@@ -166,27 +166,7 @@ via3 $strap $level
 rect m4 [expr {$strap - 0.2}] [expr {$level - 0.2}] [expr {$cap_x - 7.0}] [expr {$level + 0.2}]
 
 # Tracks and trunks
-foreach channel [dict keys $tracks] {
-    dict for {net y} [dict get $tracks $channel] {
-        set xs $reach($channel,$net)
-        if {[dict exists $trunks $net]} {
-            set trunk [dict get $trunks $net]
-            lappend xs $trunk
-            via2 $trunk $y
-            lappend reach(trunk,$net) $y
-        }
-        rect m3 [expr {min([tcl::mathfunc::min {*}$xs]) - 0.3}] [expr {$y - 0.2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
-    }
-}
-foreach {net x} $trunks {
-    set ys $reach(trunk,$net)
-    if {[info exists reach(tap,$net)]} {
-        lappend ys {*}$reach(tap,$net)
-    }
-    rect m2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-}
+draw_tracks
 
 # N-well over the PMOS row and its tap
 rect nwell 0 27.0 [expr {$end(p) + 0.5}] 43.0

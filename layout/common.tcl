@@ -31,3 +31,31 @@ proc via3 {x y} {
     box values [grid [expr {$x - 0.16}]]um [grid [expr {$y - 0.16}]]um [grid [expr {$x + 0.16}]]um [grid [expr {$y + 0.16}]]um
     sky130::via3_draw
 }
+
+# Tracks and trunks
+# Each m3 track spans the stubs that reach it and its net's trunk, and each m2 trunk spans the
+# tracks and taps of its net.
+proc draw_tracks {} {
+    global tracks trunks reach
+    foreach channel [dict keys $tracks] {
+        dict for {net y} [dict get $tracks $channel] {
+            set xs $reach($channel,$net)
+            if {[dict exists $trunks $net]} {
+                set trunk [dict get $trunks $net]
+                lappend xs $trunk
+                via2 $trunk $y
+                lappend reach(trunk,$net) $y
+            }
+            rect m3 [expr {min([tcl::mathfunc::min {*}$xs]) - 0.3}] [expr {$y - 0.2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
+        }
+    }
+    foreach {net x} $trunks {
+        set ys $reach(trunk,$net)
+        if {[info exists reach(tap,$net)]} {
+            lappend ys {*}$reach(tap,$net)
+        }
+        rect m2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
+}
