@@ -225,14 +225,6 @@ foreach net $trunk_nets {
 set left [expr {$x + 1.0}]
 array set reach {}
 
-proc stub {channel net x y} {
-    global tracks reach
-    set target [dict get [dict get $tracks $channel] $net]
-    rect m2 [expr {$x - 0.14}] [expr {min($y, $target)}] [expr {$x + 0.14}] [expr {max($y, $target)}]
-    via2 $x $target
-    lappend reach($channel,$net) $x
-}
-
 # Junction centres of a stack, left to right
 proc junctions {name x gap} {
     global devices

@@ -170,14 +170,6 @@ set left 11.0
 set gap 0.8
 array set reach {}
 
-proc stub {channel net x y} {
-    global tracks reach
-    set target [dict get [dict get $tracks $channel] $net]
-    rect m2 [expr {$x - 0.14}] [expr {min($y, $target)}] [expr {$x + 0.14}] [expr {max($y, $target)}]
-    via2 $x $target
-    lappend reach($channel,$net) $x
-}
-
 set right 0
 set wells {}
 foreach {row height gate_channel stripe_channel units} $rows {

@@ -32,6 +32,15 @@ proc via3 {x y} {
     sky130::via3_draw
 }
 
+# Stub from a device's contact to its net's track in a channel, on m2
+proc stub {channel net x y} {
+    global tracks reach
+    set target [dict get [dict get $tracks $channel] $net]
+    rect m2 [expr {$x - 0.14}] [expr {min($y, $target)}] [expr {$x + 0.14}] [expr {max($y, $target)}]
+    via2 $x $target
+    lappend reach($channel,$net) $x
+}
+
 # Tracks and trunks
 # Each m3 track spans the stubs that reach it and its net's trunk, and each m2 trunk spans the
 # tracks and taps of its net.
