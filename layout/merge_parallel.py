@@ -5,7 +5,6 @@ nets, model, width and length are one device with m = mult = n, which simulates 
 the time; mult keeps the kit's mismatch draw at the size of n units.
 """
 
-import collections
 import re
 import sys
 
@@ -13,12 +12,8 @@ PARAMETER = re.compile(r"^(\w+)=(\S+)$")
 AREAS = ("ad", "as", "pd", "ps")
 
 
-def number(text):
-    return float(text)
-
-
 def merge(lines):
-    header, devices, others, capacitors, footer = [], {}, [], collections.OrderedDict(), []
+    header, devices, others, capacitors, footer = [], {}, [], {}, []
     inside = False
     for line in lines:
         text = line.strip()
@@ -42,7 +37,7 @@ def merge(lines):
                 raise ValueError(f"capacitor line not understood: {text}")
             first, second = sorted(fields[1:3])
             if first != second:
-                capacitors[(first, second)] = capacitors.get((first, second), 0.0) + number(fields[3])
+                capacitors[(first, second)] = capacitors.get((first, second), 0.0) + float(fields[3])
             continue
         if name[0] not in "Xx":
             raise ValueError(f"element not understood: {text}")
@@ -53,7 +48,7 @@ def merge(lines):
                 match = PARAMETER.match(field)
                 if not match:
                     raise ValueError(f"transistor parameter not understood: {field} in {text}")
-                parameters[match[1]] = number(match[2])
+                parameters[match[1]] = float(match[2])
             if "w" not in parameters or "l" not in parameters or "m" in parameters:
                 raise ValueError(f"transistor without w and l, or already multiplied: {text}")
             key = (min(drain, source), max(drain, source), gate, body, model, parameters["w"], parameters["l"])
