@@ -116,11 +116,15 @@ def sense_deck(senses, supply, name):
     """
     edge = 100e-12
     release_lag = 0.5e-9
-    first_cal, first_input, first_code = senses[0]
-    initial = {"rst_int": supply, "cal": supply * first_cal, "input": first_input * 1e-3}
-    for bit in range(5):
-        initial[f"trim{bit}"] = supply * (first_code >> bit & 1)
-    waves = {key: [(0.0, value)] for key, value in initial.items()}
+
+    def levels(cal, input_mv, code):
+        values = {"cal": supply * cal, "input": input_mv * 1e-3}
+        for bit in range(5):
+            values[f"trim{bit}"] = supply * (code >> bit & 1)
+        return values
+
+    waves = {"rst_int": [(0.0, supply)]}
+    waves.update({key: [(0.0, value)] for key, value in levels(*senses[0]).items()})
 
     def step(key, time, value):
         last = waves[key][-1][1]
@@ -133,10 +137,8 @@ def sense_deck(senses, supply, name):
         hold = RESET_CYCLES + (SETTLE_CYCLES if (cal, input_mv) != previous else 0)
         previous = (cal, input_mv)
         step("rst_int", begin, supply)
-        step("cal", begin + 2 * PERIOD, supply * cal)
-        step("input", begin + 2 * PERIOD, input_mv * 1e-3)
-        for bit in range(5):
-            step(f"trim{bit}", begin + 2 * PERIOD, supply * (code >> bit & 1))
+        for key, value in levels(cal, input_mv, code).items():
+            step(key, begin + 2 * PERIOD, value)
         step("rst_int", begin + hold * PERIOD + release_lag, 0.0)
         begin += (hold - RESET_CYCLES + SENSE_CYCLES) * PERIOD
     stop = begin
