@@ -381,7 +381,8 @@ rows carry their sources on m3, because the straps cross them on m2.
 
 ``signoff run signoff/caber_feedback.toml`` checks DRC, LVS and the trim_step row on the
 extracted netlist, with the bias as its schematic. feedback_dc is a DC bench, so the
-extraction, which adds only capacitance, gives exactly the schematic's figures:
+extraction, which adds only capacitance, gives exactly the schematic's figures (extracted,
+from that configuration's run on 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -449,7 +450,8 @@ units for the matching.
 
 ``signoff run signoff/caber_int1.toml`` checks DRC, LVS and the int1_gain row on the
 extracted netlist. The bias, int2 and the feedback block in int1_ac are their schematics.
-int1_ac on the extraction against the schematic:
+int1_ac on the extraction against the schematic, from that configuration's run and
+``signoff sim`` on the schematic on 2026-12-23:
 
 .. list-table::
    :header-rows: 1
@@ -560,3 +562,16 @@ The extracted channel ran four to five times slower than the schematic
    the default solver, with the same counts. Bypass and ``xtrtol=7`` halved the time again
    but moved the counts (sep_large 8 against 12 at tt, with int1 and int2 extracted and the
    feedback schematic), so they are not used.
+
+Ispan took 5.11 us to settle at ss_cold on the extraction (row: 5 us)
+   The extraction puts 2.1 pF of wiring on the unit gates and the straps load the units'
+   inner nodes, so the units fill more slowly than the start-up replica, which ended the
+   boost too early. A replica at L 13.5 instead of 14 (swept from 12 to 16 on the
+   extraction) brings the worst corner to 4.92 us (CI at commit 225ea7b, extracted).
+
+The model bench's reference read 71 at ss_cold on the extraction (row: 72 to 76)
+   Its first reference sense followed a 16 mV step of the mux input, which the slow int1
+   mirror leaves 4 counts low, so the code below the model's read too low to be kept. The
+   bench now starts from the first sense's sources and holds a sense whose input changed
+   100 cycles longer in reset, and reads 73 to 75 (same run). The step error itself is the
+   open row int1_step_error.
