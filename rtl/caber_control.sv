@@ -1,8 +1,11 @@
-// Sense counter and start-up trim search of the caber-read channel.
+// Sense counter, start-up trim search and background tracking of the caber-read channel.
 // A sense holds the integrators in reset for 8 cycles, lets the loop settle for 50 and
 // counts the comparator's decisions over the next 100, so the count is the decimated output.
 // After reset the trim code is found by a 5-step binary search on the reference plus one
 // sense of the neighbouring code, or restored from trim_in and checked by one reference sense.
+// Because the scale drifts with temperature, a reference sense falls due after TRACK_SENSES
+// user senses or TRACK_CYCLES cycles, runs at the next start ahead of the user's sense, and
+// moves the code one step whenever it reads outside TRACK_LOW to TRACK_HIGH.
 // Every output comes straight from a flip-flop, so the integrator reset never glitches.
 `timescale 1ns / 1ps
 
@@ -11,7 +14,11 @@ module caber_control #(
     parameter int WARMUP_CYCLES = 50,
     parameter int COUNT_CYCLES  = 100,
     parameter int TARGET        = 74,
-    parameter int RESTORE_SLACK = 1
+    parameter int RESTORE_SLACK = 1,
+    parameter int TRACK_SENSES  = 1024,
+    parameter int TRACK_CYCLES  = 2 ** 20,
+    parameter int TRACK_LOW     = 72,
+    parameter int TRACK_HIGH    = 76
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -27,6 +34,8 @@ module caber_control #(
 );
 
   localparam int SENSE_CYCLES = RESET_CYCLES + WARMUP_CYCLES + COUNT_CYCLES;
+  localparam int SENSE_BITS   = $clog2(TRACK_SENSES + 1);
+  localparam int CYCLE_BITS   = $clog2(TRACK_CYCLES + 1);
 
   typedef enum logic [2:0] {
     BOOT,
@@ -34,6 +43,7 @@ module caber_control #(
     NEIGHBOUR,
     RESTORE,
     IDLE,
+    TRACK,
     USER
   } state_t;
 
@@ -119,7 +129,30 @@ module caber_control #(
   wire closer    = distance(last_count) < distance(saved_count)
                    || distance(last_count) == distance(saved_count) && trim < saved_code;
 
-  assign begin_sense = state == IDLE && start || searching && !sensing && !sense_done;
+  // A user sense that follows a tracking sense begins on the cycle after it, from USER.
+  assign begin_sense = state == IDLE && start
+                       || (searching || state == TRACK || state == USER) && !sensing && !sense_done;
+
+  // Both tracking counts restart at every trim event (the end of the search or restore, or
+  // a tracking sense), because they are held at zero in every state but IDLE and USER.
+  logic [SENSE_BITS-1:0] user_senses;
+  logic [CYCLE_BITS-1:0] elapsed;
+
+  wire senses_due = user_senses == TRACK_SENSES[SENSE_BITS-1:0];
+  wire cycles_due = elapsed == TRACK_CYCLES[CYCLE_BITS-1:0];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      user_senses <= '0;
+      elapsed     <= '0;
+    end else if (state != IDLE && state != USER) begin
+      user_senses <= '0;
+      elapsed     <= '0;
+    end else begin
+      if (state == USER && sense_done && !senses_due) user_senses <= user_senses + 1'b1;
+      if (!cycles_due) elapsed <= elapsed + 1'b1;
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -194,8 +227,22 @@ module caber_control #(
         end
 
         IDLE: if (start) begin
-          state <= USER;
           ready <= 1'b0;
+          if (senses_due || cycles_due) begin
+            state <= TRACK;
+            cal   <= 1'b1;
+          end else begin
+            state <= USER;
+          end
+        end
+
+        // A count below the window steps the code down, because a lower code gives less
+        // Ispan and a higher count. The code saturates at 0 and 31, and count is kept.
+        TRACK: if (sense_done) begin
+          state <= USER;
+          cal   <= 1'b0;
+          if (last_count < TRACK_LOW && trim != 5'd0) trim <= trim - 5'd1;
+          else if (last_count > TRACK_HIGH && trim != 5'd31) trim <= trim + 5'd1;
         end
 
         USER: if (sense_done) begin
