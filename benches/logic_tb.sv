@@ -51,8 +51,9 @@ module logic_tb;
     q <= #2 integral > 0.0;
   end
 
+  // An unknown condition fails as well.
   task automatic check(input string what, input logic good);
-    if (!good) begin
+    if (good !== 1'b1) begin
       failures++;
       $display("FAIL %s at %0t", what, $time);
     end
