@@ -68,8 +68,8 @@ First review
      - Background tracking in caber_control, and the datasheet states the hold range of
        a code.
      - A recorded run that trims at 0 C and senses at 70 C, and a tracking case in the
-       logic bench.
-     - no
+       logic bench. The logic bench case exists and the recorded run does not.
+     - partly
    * - DR-7
      - After power-up v1 sits at a rail and a standard gate to vcm barely conducts at
        ss_cold, so the first search sense misreads.
@@ -183,17 +183,18 @@ Second reading
        temperature has moved, and tracking steps one code per 1024 senses.
      - serious
      - After trim_load the logic senses the reference once and runs the search when the
-       count is outside 72 to 76. Tracking by elapsed cycles is still to be built.
-     - Logic bench restore cases with a good and a stale code; the tracking case is not
-       built yet.
-     - partly
+       count is outside 72 to 76. Tracking falls due by elapsed cycles (2\ :sup:`20`, about
+       10.5 ms) as well as by senses, and runs at the next start.
+     - Logic bench restore cases with a good and a stale code, and tracking by cycles after
+       an idle spell.
+     - yes
    * - SR-3
      - A background tracking sense leaves ready and count with two readings.
      - minor
      - Tracking senses are to run inside an accepted start's busy period, before the
        user's sense, with ready low, and only user senses write count.
-     - Logic bench tracking case (not built yet).
-     - no
+     - Logic bench tracking cases, which check ready, count and cal over each busy period.
+     - yes
    * - SR-4
      - The separation and transfer rows are judged only on schematics, so layout coupling
        from q to v1 would not be seen.

@@ -25,7 +25,7 @@ channel trims its own feedback scale so that a 16 mV reference reads 74.
 | caber_int2 | `spice/caber_int2.spice` | NMOS-input folded-cascode gm-C integrator on 0.5 pF MIM of its own, reset switch |
 | caber_feedback | `spice/caber_feedback.spice` | trimmed Ispan, Ispan/10 and I2 sources steered by q, unit gates driven by a follower with a start-up boost |
 | caber_comparator | `spice/caber_comparator.spice` | clock buffer, preamplifier with a filtered reference input, StrongARM latch, SR latch |
-| caber_control | `rtl/caber_control.sv` | counter, sense sequence, start-up search and restore, every output from a flip-flop |
+| caber_control | `rtl/caber_control.sv` | counter, sense sequence, start-up search and restore, background tracking of the trim, every output from a flip-flop |
 
 `spice/caber_channel.spice` wires the five analog blocks. The integrator resets tie v1
 and v2 to vdump, which the bias holds within 2 mV of vcm whatever the feedback dumps into
@@ -52,6 +52,42 @@ and merges parallel identical devices into one device with m = mult = n
 (`layout/merge_parallel.py`), because Magic lists every finger and unit apart and the
 channel then ran four to five times slower. The feedback array straps the inner nodes of
 each group's unit stacks for that reason (design notes, Feedback layout).
+
+### Trim tracking
+
+The one-point trim goes stale as the temperature moves, because the scale follows
+1/(n·UT). By the design review's estimate (DR-6) a code holds within about ±5 K of the
+temperature of its search, and a channel trimmed at 0 C reads the reference at about 61 at
+70 C. caber_control therefore repeats the reference sense in the background and moves the
+code one step at a time. Its ports are unchanged.
+
+A tracking sense falls due after TRACK_SENSES user senses or TRACK_CYCLES clock cycles
+since the last trim event (the end of the search or restore, or a tracking sense),
+whichever comes first. Nothing happens while the channel is idle. The next accepted start
+runs the tracking sense with cal high and then the user's sense with cal low, both in one
+busy period, so ready stays low until the user's count is written. The tracking sense
+writes only the trim. A reference count below 72 steps the code down by one and a count
+above 76 steps it up by one, and the code saturates at 0 and 31. The new code applies to
+the user's sense that follows. A code step is 1.5 to 2.8 % of the scale (`feedback_dc`
+below), 1 to 2 counts at the reference, so the 5-count window keeps the code from hunting.
+
+| parameter | default | meaning |
+|---|---|---|
+| TRACK_SENSES | 1024 | user senses after which a tracking sense is due |
+| TRACK_CYCLES | `2**20` | clock cycles after which a tracking sense is due, about 10.5 ms at 100 MHz |
+| TRACK_LOW | 72 | a tracking count below this steps the code down |
+| TRACK_HIGH | 76 | a tracking count above this steps the code up |
+
+The transistor benches sense at most 10 times within tens of microseconds, far from 1024
+senses or 10.5 ms, so no tracking sense runs in them. The `channel` bench at tt gave the
+same figures with tracking in the logic as the tt column below (`signoff sim
+signoff/caber_read.toml channel --corner tt` with the RTL of commit b26e62d).
+The logic bench sets TRACK_SENSES to 4 and TRACK_CYCLES to 3000. It covers tracking by
+senses and by cycles, a loop gain that drifts from 1.0 to 0.8 and back by 0.002 a sense,
+saturation at codes 0 and 31, starts while busy, and resets in a user sense, a tracking
+sense and the search. In the drifting case the code follows from 13 down to 4 and back to
+12 in single steps, and the bench's reference stays within a count of the window (behavioural
+loop of the logic bench, commit 085c9d8).
 
 ## Results
 
@@ -152,11 +188,16 @@ about 1 count more than the schematic one.
 Layout checks: each drawn block has zero DRC errors in the kit's KLayout deck and in
 Magic, and an LVS match. Each configuration's planted layout fault is caught by LVS.
 
-Logic: the self-checking bench reports 0 failures and 0 unknown outputs after reset in
-Icarus. The stock OpenROAD flow (sky130hd) routes it with 0 violations, 0.83 ns of setup
-slack and 0.10 ns of hold slack at its slow and fast corners with a 5 % derate. The
-planted faults are each caught: two in circuits (patched in schematic and layout alike),
-one in the logic and one in each drawn block's layout.
+Logic: these figures come from `signoff sim signoff/caber_read.toml logic --corner tt` on
+commit 085c9d8 and `signoff sim signoff/caber_read.toml flow --corner tt` on commit b26e62d,
+which added trim tracking (the RTL is the same in both), and not from the CI run above. The
+self-checking bench reports 0 failures and 0 unknown outputs after reset in Icarus. The
+stock OpenROAD flow (sky130hd) routes it with 0 violations on 7308 um² at 42 %
+utilization. With a 5 % derate the worst setup slack is 0.79 ns (ss_n40C_1v60) and the
+worst hold slack 0.10 ns (ff_n40C_1v95). The logic fault, applied to a copy of commit
+085c9d8, gave 128 bench failures. In the CI run the planted faults
+were each caught: two in circuits (patched in schematic and layout alike), one in the logic
+and one in each drawn block's layout.
 
 Time: one extracted channel run took 331 to 373 s of CPU for its 17.8 us, so one sense
 (1.58 us) takes about 30 s. CI's wall time was 1162 s on this 8-core machine (`.ci/run`
