@@ -10,17 +10,19 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/caber_read.sim.channel/spec/channel/tt/run.log
 
-.PHONY: all rtl layout extracted layout-picture channel crossings idle-sense logic-bench python-packages model-tests signoff test clean
+.PHONY: all rtl layout extracted layout-picture channel crossings idle-sense temperature logic-bench python-packages model-tests signoff test clean
 
 all: rtl
 
-rtl: build/rtl/channel_host.vvp build/rtl/power_up_host.vvp build/rtl/idle_host.vvp build/rtl/caber_control.vvp build/rtl/logic_tb.vvp
+rtl: build/rtl/channel_host.vvp build/rtl/power_up_host.vvp build/rtl/idle_host.vvp build/rtl/search_host.vvp build/rtl/caber_control.vvp build/rtl/logic_tb.vvp
 
-# one host, three sequences: the channel's cells; reset held 5 us after the supply ramp,
-# then the search and one sense; P 200k after the search and again after 20 us of idle
+# one host, four sequences: the channel's cells; reset held 5 us after the supply ramp,
+# then the search and one sense; P 200k after the search and again after 20 us of idle;
+# the search alone. The temperature run compiles a fifth with the code it restores.
 HOST_channel :=
 HOST_power_up := -P channel_host.RESET_HOLD=560 -P channel_host.READS=2
 HOST_idle := -P channel_host.READS=3 -P channel_host.STEP_CELLS=0 -P channel_host.IDLE_CYCLES=2000
+HOST_search := -P channel_host.READS=1
 
 build/rtl/%_host.vvp: benches/channel_host.sv rtl/caber_control.sv
 	mkdir -p build/rtl
@@ -55,6 +57,10 @@ crossings: rtl layout extracted
 idle-sense: rtl layout extracted
 	signoff sim records/caber_records.toml idle_sense --corner tt --samples 4 > build/idle_sense.txt 2>&1 || true
 	grep -h "idle_sense" build/idle_sense.txt
+
+# search at 0 C, that code restored at 70 C with the restore check, then both banks, outside CI
+temperature: rtl layout extracted
+	PYTHON="$(PYTHON)" bash records/temperature.sh
 
 # drawn blocks, from the kit's device generators in Magic
 DRAWN := caber_int2 caber_feedback caber_int1

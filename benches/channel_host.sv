@@ -5,7 +5,9 @@ module channel_host #(
     parameter int RESET_HOLD  = 100,
     parameter int READS       = 5,
     parameter int STEP_CELLS  = 1,
-    parameter int IDLE_CYCLES = 0
+    parameter int IDLE_CYCLES = 0,
+    parameter int TRIM_LOAD   = 0,
+    parameter int TRIM_IN     = 0
 ) (
     input  logic       clk,
     input  logic       q,
@@ -25,20 +27,26 @@ module channel_host #(
   logic [2:0] phase;
   logic [2:0] reads;
   logic       ready_seen;
+  logic       ready_once;
+  logic [7:0] control_count;
 
   caber_control control (
       .clk,
       .rst_n,
       .start,
-      .trim_load(1'b0),
-      .trim_in  (5'd0),
+      .trim_load(TRIM_LOAD != 0),
+      .trim_in  (5'(TRIM_IN)),
       .q,
-      .count,
+      .count    (control_count),
       .trim,
       .ready,
       .cal,
       .rst_int
   );
+
+  // The restore check raises no ready of its own, so with TRIM_LOAD count shows the
+  // logic's last sensed count until the first ready, and the check's count can be read.
+  assign count = TRIM_LOAD != 0 && !(ready || ready_once) ? control.last_count : control_count;
 
   initial begin
     hold        = '0;
@@ -50,6 +58,7 @@ module channel_host #(
     phase       = '0;
     reads       = '0;
     ready_seen  = 1'b0;
+    ready_once  = 1'b0;
   end
 
   // Reset is held after power-up. Each time ready rises the count is strobed, and
@@ -63,6 +72,7 @@ module channel_host #(
     end else begin
       start      <= 1'b0;
       ready_seen <= ready;
+      if (ready) ready_once <= 1'b1;
       case (phase)
         3'd0: if (ready && !ready_seen) phase <= 3'd1;
         3'd1: phase <= 3'd2;
