@@ -188,12 +188,25 @@ packages, which `.ci/run` installs when they are missing. Only a run whose last 
 SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the open list in
 `signoff/pending`, which CI prints.
 
-Runs too long for CI are make targets whose results are kept in `doc/`:
+Runs too long for CI are make targets whose results are kept in `doc/` or `records/`:
 
 | target | what it runs | record |
 |---|---|---|
 | `make crossings` | each block's shortest bench at five crossings of supply, temperature and the passives' corners | Crossings |
 | `make idle-sense` | P 200k after a short gap and after 20 us of idle, four mismatch samples | Idle sense |
+| `make temperature` | the start-up search at 0 C, then that code restored with trim_load at 70 C and both banks sensed, at tt | `records/temperature/` |
+
+`make temperature` covers DR-6, the drift of the trim with temperature. It runs the
+whole channel at tt and 0 C through the start-up search, compiles a host that restores
+the code found there with trim_load, and runs the channel again at 70 C. Its figures are
+**extracted** (int1, int2 and the feedback block, with the bias and the comparator as
+schematics) and come from one run of `make temperature` on commit 05fef9d, which wrote
+the committed record. At 0 C the search kept code 14 with the reference at 75. At 70 C
+the restore check read the reference at 69, more than one count from 74, so the logic
+searched again and kept code 11 with the reference at 74. P 200k and AP 260k then read
+50 and 42 (a small-bank gap of 8), and P 100k and AP 130k read 81 and 68. The drift is
+smaller than the design review's estimate of 61: 6 counts on the reference, or 3 codes,
+over 70 K. The two steps took 212 s and 366 s of transient CPU time.
 
 Benches are in `benches/`, the model and its search in `model/`, the logic's flow script in
 `flow/`, and the records' configuration in `records/`. The design review, the design notes
