@@ -158,6 +158,14 @@ slack and 0.10 ns of hold slack at its slow and fast corners with a 5 % derate. 
 planted faults are each caught: two in circuits (patched in schematic and layout alike),
 one in the logic and one in each drawn block's layout.
 
+A third circuit fault, `i2_copy_one_unit`, came after that run and is not in it. It draws
+I2's copy in the feedback as one Ispan copy unit (W 0.5 um instead of 3.2 um) in schematic
+and layout alike, which cuts I2 from 0.79 to 0.15 of Ispan at tt (`feedback_dc`). The loop
+then falls into long limit cycles, and `signoff sim` of the `model` bench on the patched
+extractions gave fit errors of 6.6, 5.4, 10.8 and 5.7 counts at tt, ss_cold, ff_hot and
+ss_low_rc against 0.4, 0.8, 0.4 and 1.0 without it, so `transfer_fit` catches it at every
+corner.
+
 Time: one extracted channel run took 331 to 373 s of CPU for its 17.8 us, so one sense
 (1.58 us) takes about 30 s. CI's wall time was 1162 s on this 8-core machine (`.ci/run`
 prints it).
