@@ -1,22 +1,25 @@
-"""Model bench: block runs at the corner, the search on the static model, then transistors.
+"""Model bench: block runs at the corner, the search on the loop model, then transistors.
 
 Run by signoff once for each corner, with the corner's header and the cells' netlist.
 """
 
+import json
 import os
 import pathlib
 import sys
+import time
 import tomllib
 
 import numpy as np
 
-from . import decisions, ngspice, transfer
-from .static import TARGET, StaticModel
+from . import blocks, decisions, ngspice, transfer
+from .blocks import preamble
+from .loop import LoopModel
+from .static import TARGET
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "spice" / "caber_channel.spice"
 LEVELS_MV = [0.0, 5.0, 10.0, 15.0, 20.0]
-INT1_SWEEP_MV = (-3.0, 23.0, 0.5)
 REFERENCE_MV = 16.0
 PERIOD = 10e-9
 FIRST_RISE = 2e-9
@@ -25,6 +28,9 @@ SETTLE_CYCLES = 100
 SENSE_CYCLES = 160
 CONFIGURATION = ROOT / "signoff" / "caber_read.toml"
 OFFSET_ROW = "int1_offset_3sigma"
+INL_SENSES = 16
+HISTOGRAM_SENSES = 64
+SEEDS = {"inl": 1601, "histograms": 6402}
 
 
 def offset_budget_mv(configuration=CONFIGURATION):
@@ -45,60 +51,6 @@ def spare_codes(model, offset_mv):
         code, _ = model.search(REFERENCE_MV + shift)
         spare.append(min(code, 31 - code))
     return min(spare)
-
-
-def preamble(title):
-    return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", ""])
-
-
-def int1_deck():
-    start, stop, step = INT1_SWEEP_MV
-    return preamble("int1 large-signal current") + f"""
-Vdd vdd 0 {{vdd}}
-xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
-Vin bl 0 0
-Vref ref 0 16m
-Vcal cal 0 0
-Vreset rst_int 0 0
-* v1 held at vcm, so the current is int1's output at its operating point
-Ehold v1 0 vcm 0 1
-xint1 vdd 0 bl ref cal rst_int vdump v1 vbp vbpc vbn vbnc caber_int1
-.control
-dc Vin {start}m {stop}m {step}m
-let pulled = -i(ehold) * 1e9
-wrdata int1_current.txt pulled
-.endc
-.end
-"""
-
-
-def feedback_deck(supply):
-    lines = [preamble("feedback currents at every code"), """
-Vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
-Ev1 v1 0 vcm 0 1
-Ev2 v2 0 vcm 0 1
-Vq q 0 {vdd}
-Vqb qb 0 0
-Vt0 trim0 0 0
-Vt1 trim1 0 0
-Vt2 trim2 0 0
-Vt3 trim3 0 0
-Vt4 trim4 0 0
-xfeedback vdd 0 v1 v2 vdump q qb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc caber_feedback
-.control"""]
-    for code in range(32):
-        for bit in range(5):
-            lines.append(f"alter Vt{bit} dc = {(code >> bit & 1) * supply:g}")
-        for state, high in (("high", 1), ("low", 0)):
-            lines.append(f"alter Vq dc = {high * supply:g}")
-            lines.append(f"alter Vqb dc = {(1 - high) * supply:g}")
-            lines.append("op")
-            # current into v1 from the feedback, positive in
-            lines.append("let into = i(ev1) * 1e9")
-            lines.append(f'echo "fb_{state}{code} = $&into"')
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 def pwl(points):
@@ -174,20 +126,6 @@ wrdata {name}.txt v(clk) v(q) v(rst_int) xchannel.v1 xchannel.v2
 """
 
 
-def block_model(folder, supply):
-    ngspice.run(int1_deck(), folder, "int1_current")
-    _, (pulled,) = ngspice.table(folder / "int1_current.txt", 1)
-    start, stop, step = INT1_SWEEP_MV
-    input_mv = np.arange(start, stop + step / 2, step)
-    if pulled.size != input_mv.size:
-        raise RuntimeError("the int1 sweep gave the wrong number of points")
-    expected = [f"{state}{code}" for code in range(32) for state in ("high", "low")]
-    currents = ngspice.values(ngspice.run(feedback_deck(supply), folder, "feedback_codes"), "fb", expected)
-    high = np.array([currents[f"high{code}"] for code in range(32)])
-    low = np.array([currents[f"low{code}"] for code in range(32)])
-    return StaticModel(input_mv, pulled, high - low, -low)
-
-
 def simulate(senses, supply, folder, name):
     ngspice.run(sense_deck(senses, supply, name), folder, name)
     time, (clock, decision, reset, v1, v2) = ngspice.table(folder / f"{name}.txt", 5)
@@ -200,15 +138,33 @@ def simulate(senses, supply, folder, name):
     return counts, margin, first_high
 
 
+def stretch_rows(loop, code):
+    """INL over 21 levels (each the mean of INL_SENSES noisy senses) and the least gap between
+    the count histograms of neighbouring 1 mV levels, at the kept code."""
+    levels = np.linspace(0.0, 20.0, 21)
+    counts, _ = loop.senses(np.repeat(levels, INL_SENSES), code, noise_seed=SEEDS["inl"])
+    means = counts.reshape(levels.size, INL_SENSES).mean(axis=1)
+    counts, _ = loop.senses(np.repeat(levels, HISTOGRAM_SENSES), code, noise_seed=SEEDS["histograms"])
+    histograms = counts.reshape(levels.size, HISTOGRAM_SENSES)
+    return levels, means, histograms
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     budget = offset_budget_mv()
-    model = block_model(folder, supply)
-    model_code, model_reference = model.search(REFERENCE_MV)
+    parameters, static, block_figures = blocks.run(folder, supply)
+    (folder / "model_parameters.json").write_text(json.dumps(parameters.as_dict(), indent=1))
+    for name, value in block_figures.items():
+        print(f"{name} = {value:.2f}")
+    loop = LoopModel(parameters)
+
+    model_code, model_reference = loop.search(REFERENCE_MV)
+    static_code, _ = static.search(REFERENCE_MV)
     print(f"model_code = {model_code}")
-    print(f"model_ref_count = {float(model_reference):.2f}")
-    print(f"spare_codes = {spare_codes(model, budget)}")
+    print(f"model_ref_count = {model_reference}")
+    print(f"static_model_code = {static_code}")
+    print(f"spare_codes = {spare_codes(loop, budget)}")
 
     # reference at the model's code and both neighbours, the closest kept
     codes = [code for code in (model_code - 1, model_code, model_code + 1) if 0 <= code <= 31]
@@ -222,14 +178,30 @@ def main():
     # five levels at the kept code
     measured, margin, first_high = simulate([(0, level, code) for level in LEVELS_MV], supply, folder, "level_senses")
     print(f"first_high_ns = {first_high[LEVELS_MV.index(0.0)] * 1e9:.1f}")
-    modelled = [float(model.count(level, code)) for level in LEVELS_MV]
-    for level, count, expected in zip(LEVELS_MV, measured, modelled):
+    modelled, model_first_high = loop.senses(LEVELS_MV, code)
+    print(f"model_first_high_ns = {model_first_high[LEVELS_MV.index(0.0)] * 1e9:.1f}")
+    statics = [float(static.count(level, code)) for level in LEVELS_MV]
+    for level, count, expected, balance in zip(LEVELS_MV, measured, modelled, statics):
         print(f"count_{level:g}mv = {count}")
-        print(f"model_count_{level:g}mv = {expected:.2f}")
+        print(f"model_count_{level:g}mv = {expected}")
+        print(f"static_count_{level:g}mv = {balance:.2f}")
     print(f"fit_error_counts = {transfer.fit_error(LEVELS_MV, measured):.3f}")
     print(f"reversals = {transfer.reversals(LEVELS_MV, measured)}")
     print(f"rail_margin_v = {margin:.4f}")
     print(f"model_error_counts = {transfer.largest_difference(measured, modelled):.3f}")
+    print(f"static_model_error_counts = {transfer.largest_difference(measured, statics):.3f}")
+
+    # stretch rows on the model, with int1's noise
+    started = time.process_time()
+    levels, means, histograms = stretch_rows(loop, code)
+    seconds = time.process_time() - started
+    print(f"inl_counts = {transfer.fit_error(levels, means):.3f}")
+    print(f"hist_gap_counts = {transfer.histogram_gap(histograms)}")
+    print(f"model_cpu_s = {seconds:.1f}")
+    np.savetxt(folder / "model_inl.txt", np.column_stack([levels, means]), fmt="%.4f",
+               header=f"input mV and the mean count of {INL_SENSES} noisy model senses, code {code}")
+    np.savetxt(folder / "model_histograms.txt", histograms, fmt="%d",
+               header=f"counts of {HISTOGRAM_SENSES} noisy model senses at 0 to 20 mV in 1 mV steps, code {code}")
 
 
 if __name__ == "__main__":

@@ -50,6 +50,18 @@ def values(text, prefix, expected=()):
     return found
 
 
+def figures(text, names):
+    """The lines 'name = number' that a deck echoed or measured for each of the names; a
+    missing one fails."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?m)^{name}\s+=\s+({NUMBER})\s*$", text)
+        if not matches:
+            raise RuntimeError(f"the deck did not print {name}")
+        found[name] = float(matches[-1])
+    return found
+
+
 def table(path, columns):
     """Read a wrdata file, which repeats the time column before every vector."""
     data = np.loadtxt(path)

@@ -30,3 +30,14 @@ def _pair(first, second):
     if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
         raise ValueError("a value is not a number")
     return first, second
+
+
+def histogram_gap(counts):
+    """Least gap between the count histograms of neighbouring levels: the lowest count at
+    each level less the highest at the level below. One row of counts a level, rising."""
+    counts = np.asarray(counts, dtype=float)
+    if counts.ndim != 2 or counts.shape[0] < 2 or counts.shape[1] < 1:
+        raise ValueError("need a row of counts for each of at least two levels")
+    if not np.all(np.isfinite(counts)):
+        raise ValueError("a count is not a number")
+    return int(np.min(counts[1:].min(axis=1) - counts[:-1].max(axis=1)))
