@@ -6,7 +6,8 @@ that the design now carries. Figures are from the project's benches on the schem
 the corner named, run one bench at one corner with ``signoff sim``. Where an entry cites a
 behavioural loop, that is a small time-stepped simulation of the two integrators, the
 direct path and a sampled comparator with a lag, run while designing and not kept in the
-project; the full model that will replace it is still to be built.
+project. The loop model in ``model/`` has since taken its place, with every figure read
+from block runs.
 
 Bias
 ----
@@ -575,3 +576,35 @@ The model bench's reference read 71 at ss_cold on the extraction (row: 72 to 76)
    bench now starts from the first sense's sources and holds a sense whose input changed
    100 cycles longer in reset, and reads 73 to 75 (same run). The step error itself is the
    open row int1_step_error.
+
+Model
+-----
+
+The loop model put 2.0 pF on v1
+   It took C1 as gm1/(2 pi fu1), with gm1 from the DC sweep and fu1 from ``int1_ac``. int1's
+   mirror carries half the signal current and lags, so near fu1 the transconductance is
+   about 0.6 of its DC value and fu1 reads 1.65 MHz on what is really 1.3 pF at tt. The
+   model now measures each integrator's capacitance with a 10 MHz test current into its
+   output (1.30 and 0.89 pF at tt) and takes gm2 as 2 pi fu2 C2.
+
+The loop model's first high decision came 80 ns early
+   The reset level came from an operating point, 0.7 mV above vcm for v1 and 0.8 mV for
+   v2, while the transistor senses started 4 to 5 mV higher. The reset switches put their
+   charge on v1 and v2 as rst_int falls. The model now reads both levels 4 ns after a
+   release in a short transient (3.2 and 4.4 mV at tt), and its first high decision at
+   0 mV moved from 109 to 239 ns against 189 ns on transistors (model bench at tt).
+
+The model's noise came to 47 uV against 68 uV from ``.noise``
+   A fit of S0 + K/f over 1 kHz to 1 MHz fell short because int1's input density rises
+   again above about 300 kHz. K is now fitted from 1 to 100 kHz, where the density still
+   falls, and S0 is set so that the two give the ``.noise`` total over the band.
+
+The transistors read 2 counts high at 0 and 5 mV
+   At tt, ss_cold and ff_hot the transistors read 12 and 32 where the static balance and
+   the loop model give 10 and 30, and the three agree within 2 counts from 10 to 20 mV
+   (model bench, four corners). v1's mean over the counted window agrees with the loop
+   model within 1 mV at every level, so the loop settles as modelled. A transient of the
+   feedback block alone at code 13 with v1 held at vcm and q pulsed (deck not kept) lost
+   about 0.45 fC into v1 for each high pulse, but the transistors make 34 pulses at 10 mV
+   and read no more than the model there, so that is not the cause either. The difference
+   is left open. It is within the model_agreement row (2.0 against 3 counts).

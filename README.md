@@ -89,6 +89,33 @@ sense and the search. In the drifting case the code follows from 13 down to 4 an
 12 in single steps, and the bench's reference stays within a count of the window (behavioural
 loop of the logic bench, commit 085c9d8).
 
+### Model
+
+`model/` holds two models of the loop. The static balance gives the count as
+100·(I1(vin) + Isink)/Ispan from int1's measured large-signal current and the feedback
+currents at each code. The loop model (`model/loop.py`) steps the loop 40 times a clock
+period, for many senses side by side:
+
+- C1 dv1/dt = Ispan·q − Isink − I1(vin + n) − v1/R1, with I1 through a lag tau1;
+- C2 dv2/dt = gm2·u + I2·q − v2/R2, where u is v1 through int2's lag tau2;
+- q = v2 < vcm + offset with hysteresis, decided on each rising edge and felt by the
+  feedback a comparator delay later, counted over edges 51 to 150;
+- v1 and v2 start where the reset leaves them and are clipped at each integrator's swing.
+
+Every figure comes from block runs that the `model` bench makes at its corner on the same
+netlists as the transistor benches (`model/blocks.py`): int1's current from a DC sweep and
+its swing, C1 and C2 from a 10 MHz test current, DC gain, fu and phase margin from the
+`int1_ac` and `int2_ac` decks (gm2 = 2·pi·fu2·C2, each tau from the phase margin's
+shortfall from 90 degrees), the comparator's offset, hysteresis and delay from the
+`comparator` deck, Ispan, Isink and I2 at all 32 codes, the reset levels 4 ns after a
+release, and int1's input noise from `.noise` split into a white part and a 1/f part,
+which the model draws from seeded generators (white, plus one relaxation process a decade
+for 1/f). The bench searches on the loop model, then compares it with the transistors at
+0 to 20 mV and runs the INL and histogram rows on it. Its unit tests
+(`tests/test_loop.py`) hold the model to known answers: ideal blocks count 10 + 4 per mV,
+the first high decision moves with fu2, C1 and the comparator offset's sign as the
+equations say, and a missing or garbled block figure fails.
+
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone with an empty HOME on
@@ -100,7 +127,8 @@ sign-off.
 
 Every channel and block figure of `caber_read` is **extracted** for int1, int2 and the
 feedback block and **schematic** for the bias and the comparator. The model bench's own
-figures come from the **static model**. The schematic column of the last table comes from
+figures come from the **loop model** (`model/loop.py`), whose block figures are read from
+block runs on those same netlists at each corner. The schematic column of the last table comes from
 the same benches run with `signoff sim ... --schematic` on the same design, with the
 feedback's start-up replica at L 14 (it is 13.5 now, which acts only at power-up).
 
@@ -136,18 +164,31 @@ one sense of a bitline held at 16 mV):
 | 16 mV on the bitline | 75 | 74 | 75 | 74 |
 | feedback current within 2 % after vdd passes 1.5 V (`bias_startup`, row: 5 us) | 4.10 us | 4.92 us | 3.52 us | 4.22 us |
 
-Transfer (`model` bench: the static model picks the code, transistors sense at it and its
-neighbours, each from a settled input):
+Transfer (`model` bench: block runs at the corner, the search on the loop model, then
+transistors at the model's code and its neighbours and at 0 to 20 mV, each sense from a
+settled input). These figures come from `signoff sim signoff/caber_read.toml model` at the
+four corners on commit e0523a6, not from the CI run above; the transistor senses use the
+same netlists:
 
 | figure | tt | ss_cold | ff_hot | ss_low_rc |
 |---|---|---|---|---|
-| code from the model / code kept | 14 / 13 | 15 / 14 | 12 / 12 | 17 / 16 |
-| reference count on transistors (row: 72 to 76) | 75 | 73 | 73 | 73 |
-| fit error of the 0 to 20 mV levels (row: at most 3 counts) | 0.4 | 0.8 | 0.4 | 1.0 |
-| model against transistors (row: at most 3 counts) | 2.0 | 1.8 | 1.9 | 2.0 |
+| code from the loop model / code kept | 13 / 13 | 15 / 14 | 12 / 12 | 16 / 15 |
+| reference count on transistors (row: 72 to 76) | 74 | 73 | 73 | 74 |
+| transistor counts at 0, 5, 10, 15, 20 mV | 12 32 51 71 91 | 11 31 50 69 90 | 12 32 51 70 89 | 10 31 51 71 93 |
+| loop model at the same levels | 10 30 51 71 91 | 9 31 51 71 91 | 10 30 49 70 90 | 10 30 51 72 93 |
+| fit error of the 0 to 20 mV levels (row: at most 3 counts) | 0.4 | 0.8 | 0.4 | 0.8 |
+| loop model against transistors (row: at most 3 counts) | 2.0 | 2.0 | 2.0 | 1.0 |
+| static balance against transistors, printed beside it | 1.98 | 1.77 | 1.92 | 1.25 |
 | rail margin in those senses (row: at least 0.4 V) | 0.86 V | 0.76 V | 0.95 V | 0.75 V |
-| first high decision of a 0 mV sense after release (own row: 400 ns) | 189 ns | 189 ns | 189 ns | 149 ns |
-| spare trim codes with int1's offset at plus and minus 1.5 mV (own row: 1) | 9 | 10 | 7 | 9 |
+| first high decision of a 0 mV sense after release, transistors / model (own row: 400 ns) | 189 / 240 ns | 189 / 200 ns | 189 / 250 ns | 149 / 140 ns |
+| spare trim codes with int1's offset at plus and minus 1.5 mV, loop model (own row: 1) | 9 | 10 | 7 | 9 |
+| INL over 21 levels, 16 noisy model senses each (stretch row: 0.5 counts) | 0.41 | **0.55** | 0.27 | 0.50 |
+| least gap between the histograms of neighbouring 1 mV levels, 64 noisy model senses each (stretch row: 1 count) | 2 | 2 | 2 | 2 |
+| CPU time of the model for the INL and histogram senses | 1.7 s | 1.6 s | 1.6 s | 1.6 s |
+
+The INL stretch row is missed at ss_cold. Stretch rows gate nothing, so it cannot stand in
+`signoff/pending`, and it is listed here instead. The transistors read about 2 counts above
+both models at 0 and 5 mV, which the design notes (Model) follow up.
 
 Blocks, in `caber_read`:
 
@@ -182,8 +223,8 @@ Extracted against schematic (extracted first):
 | int2 phase margin, degrees | 75.4 / 80.0 | 76.5 / 80.7 | 73.6 / 78.6 | 74.2 / 78.9 |
 
 int1's fu falls by about a fifth because its own extraction puts 113 fF on v1 and the
-feedback's another 55 fF. The model bench's static model misses the extracted channel by
-about 1 count more than the schematic one.
+feedback's another 55 fF. In that comparison the model bench still searched on the static
+balance, which missed the extracted channel by about 1 count more than the schematic one.
 
 Layout checks: each drawn block has zero DRC errors in the kit's KLayout deck and in
 Magic, and an LVS match. Each configuration's planted layout fault is caught by LVS.
