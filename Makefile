@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/caber_read.sim.channel/spec/channel/tt/run.log
 
-.PHONY: all rtl layout extracted layout-picture channel crossings idle-sense temperature logic-bench python-packages model-tests signoff test clean
+.PHONY: all rtl layout extracted layout-picture channel crossings idle-sense temperature temperature-model logic-bench python-packages model-tests signoff test clean
 
 all: rtl
 
@@ -61,6 +61,22 @@ idle-sense: rtl layout extracted
 # search at 0 C, that code restored at 70 C with the restore check, then both banks, outside CI
 temperature: rtl layout extracted
 	PYTHON="$(PYTHON)" bash records/temperature.sh
+
+# block figures at 0 C and 70 C from the model bench, then the trim over a temperature ramp on
+# the loop model, outside CI. A missed row of the model bench does not stop this target, but
+# missing or garbled block figures do.
+DRIFT := build/temperature_model
+temperature-model: layout extracted
+	rm -rf $(DRIFT)
+	mkdir -p $(DRIFT)
+	@echo "Model bench at tt_cold and tt_hot (about 6 minutes), then the loop model (about 40 s)."
+	signoff sim records/caber_records.toml model --corner tt_cold,tt_hot --samples 0 -j 2 \
+		--out $(DRIFT)/blocks > $(DRIFT)/blocks.txt 2>&1 || true
+	$(PYTHON) -m model.drift $(DRIFT)/blocks/spec/model/tt_cold $(DRIFT)/blocks/spec/model/tt_hot \
+		--commit "$$(git describe --always --dirty 2>/dev/null || echo unknown)" > $(DRIFT)/model_drift.txt \
+		|| { tail -20 $(DRIFT)/blocks.txt; exit 1; }
+	cp $(DRIFT)/model_drift.txt records/temperature/model_drift.txt
+	cat records/temperature/model_drift.txt
 
 # drawn blocks, from the kit's device generators in Magic
 DRAWN := caber_int2 caber_feedback caber_int1
