@@ -244,6 +244,7 @@ Runs too long for CI are make targets whose results are kept in `doc/` or `recor
 | `make crossings` | each block's shortest bench at five crossings of supply, temperature and the passives' corners | Crossings |
 | `make idle-sense` | P 200k after a short gap and after 20 us of idle, four mismatch samples | Idle sense |
 | `make temperature` | the start-up search at 0 C, then that code restored with trim_load at 70 C and both banks sensed, at tt | `records/temperature/` |
+| `make temperature-model` | the model bench at 0 C and 70 C, then the loop model over a ramp from 0 to 70 C and back, with and without tracking | `records/temperature/model_drift.txt` |
 
 `make temperature` covers DR-6, the drift of the trim with temperature. It runs the
 whole channel at tt and 0 C through the start-up search, compiles a host that restores
@@ -256,6 +257,27 @@ searched again and kept code 11 with the reference at 74. P 200k and AP 260k the
 50 and 42 (a small-bank gap of 8), and P 100k and AP 130k read 81 and 68. The drift is
 smaller than the design review's estimate of 61: 6 counts on the reference, or 3 codes,
 over 70 K. The two steps took 212 s and 366 s of transient CPU time.
+
+`make temperature-model` follows the trim over a temperature ramp on the loop model. It
+runs the model bench at tt_cold and tt_hot for the block figures, takes every figure as
+linear in temperature between the two, and runs the logic's search, tracking and restore
+check on the model with int1's noise in every sense (`model/drift.py`). Its figures come
+from the **model**, with block figures from extracted int1, int2 and feedback and from the
+bias and comparator schematics, in one run of `make temperature-model` on commit a61a267,
+which wrote `records/temperature/model_drift.txt`. The search at 0 C kept code 15 with the
+reference at 74. The temperature then rose 1 K every tracking interval to 70 C and fell
+back to 0 C, 140 intervals in all, which is 95 K/s or faster. With tracking on, the code
+stepped down to 13 at 70 C and back to 14 at 0 C, three steps, and the 140 tracking senses
+read the reference between 71 and 77. The least small-bank gap was 7 and the least
+large-bank gap 14. With tracking off, code 15 read the reference at 70 at 70 C, with a
+small-bank gap of 7. Restored at 70 C, code 15 read 70 in its check, so the logic searched
+again and kept code 12 with the reference at 74. Without tracking, the reference at a fixed
+code falls about 0.06 count per kelvin on the model. A code searched at 0 C stays within 72
+to 76 up to 42 C, one searched at 70 C down to 28 C, and one searched at 35 C up to 64 C and
+down to 0 C, so a code holds within about ±29 K of its search on the model. The transistors
+drift faster than the model (6 counts on the reference over 70 K at code 14, against 4 at
+code 15), so their hold range will be shorter. The model's part of the run took 37 s of
+CPU time.
 
 Benches are in `benches/`, the model and its search in `model/`, the logic's flow script in
 `flow/`, and the records' configuration in `records/`. The design review, the design notes
