@@ -67,9 +67,12 @@ First review
      - serious
      - Background tracking in caber_control, and the datasheet states the hold range of
        a code.
-     - A recorded run that trims at 0 C and senses at 70 C, and a tracking case in the
-       logic bench. The logic bench case exists and the recorded run does not.
-     - partly
+     - A recorded run that trims at 0 C and senses at 70 C (``make temperature``, extracted:
+       the code's reference read 69 at 70 C, the restore check searched again and kept a
+       code reading 74, small-bank gap 8), the loop model's ramp with tracking on
+       (``make temperature-model``), and the logic bench's tracking cases. The hold range
+       is in the datasheet.
+     - yes
    * - DR-7
      - After power-up v1 sits at a rail and a standard gate to vcm barely conducts at
        ss_cold, so the first search sense misreads.

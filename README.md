@@ -56,9 +56,10 @@ each group's unit stacks for that reason (design notes, Feedback layout).
 ### Trim tracking
 
 The one-point trim goes stale as the temperature moves, because the scale follows
-1/(n·UT). By the design review's estimate (DR-6) a code holds within about ±5 K of the
-temperature of its search, and a channel trimmed at 0 C reads the reference at about 61 at
-70 C. caber_control therefore repeats the reference sense in the background and moves the
+1/(n·UT). The design review (DR-6) estimated that a channel trimmed at 0 C would read the
+reference at about 61 at 70 C. On transistors at tt it read 69, 3 codes away (`make
+temperature`, below), and the datasheet states that a code holds within ±15 K of its
+search without tracking. caber_control therefore repeats the reference sense in the background and moves the
 code one step at a time. Its ports are unchanged.
 
 A tracking sense falls due after TRACK_SENSES user senses or TRACK_CYCLES clock cycles
