@@ -9,8 +9,11 @@ export PDK_ROOT FLOW_HOME
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CHANNEL_RUN := build/signoff/caber_read.sim.channel/spec/channel/tt/run.log
+DATASHEET_RUN := build/datasheet
+DATASHEET_CORNERS := tt,ss_cold,ff_hot,ss_cold_passives_low
+DATASHEET_JOBS ?= 4
 
-.PHONY: all rtl layout extracted layout-picture channel crossings idle-sense temperature logic-bench python-packages model-tests signoff test clean
+.PHONY: all rtl layout extracted layout-picture datasheet channel crossings idle-sense temperature logic-bench python-packages model-tests signoff test clean
 
 all: rtl
 
@@ -84,6 +87,19 @@ build/merged/%.spice: build/layout/%.gds layout/merge_parallel.py
 # pictures for the docs, committed with the script
 layout-picture: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+# model bench at the CI corners, then the datasheet's plots and the layout pictures
+# signoff exits 1 on a missed row, which does not stop this target. Any other exit, or a
+# corner's run with a file missing, does, and the old run is removed first so that no plot
+# is drawn from it.
+datasheet: layout extracted layout-picture
+	rm -rf $(DATASHEET_RUN)
+	@echo "Running the model bench at $(DATASHEET_CORNERS), about 6 minutes with 4 jobs."
+	@status=0; signoff sim signoff/caber_read.toml model --corner $(DATASHEET_CORNERS) --samples 0 \
+		-j $(DATASHEET_JOBS) --out $(DATASHEET_RUN) > build/datasheet.log 2>&1 || status=$$?; \
+	if [ $$status -gt 1 ]; then tail -20 build/datasheet.log; exit 1; fi
+	$(PYTHON) doc/plots.py $(DATASHEET_RUN) doc > build/datasheet_captions.txt || { tail -20 build/datasheet.log; exit 1; }
+	@cat build/datasheet_captions.txt
 
 python-packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -244,6 +244,7 @@ Runs too long for CI are make targets whose results are kept in `doc/` or `recor
 | `make crossings` | each block's shortest bench at five crossings of supply, temperature and the passives' corners | Crossings |
 | `make idle-sense` | P 200k after a short gap and after 20 us of idle, four mismatch samples | Idle sense |
 | `make temperature` | the start-up search at 0 C, then that code restored with trim_load at 70 C and both banks sensed, at tt | `records/temperature/` |
+| `make datasheet` | the model bench at the four CI corners, then `doc/plots.py` on that run, which prints each plot's source | the datasheet's plots in `doc/` |
 
 `make temperature` covers DR-6, the drift of the trim with temperature. It runs the
 whole channel at tt and 0 C through the start-up search, compiles a host that restores
