@@ -291,7 +291,7 @@ def plot_sensitivity(folder, output):
 
 def save(figure, path):
     figure.tight_layout()
-    figure.savefig(path, dpi=100, metadata={"Software": None})
+    figure.savefig(path, dpi=100, metadata={"Software": None, "Source": "doc/plots.py, run by make datasheet"})
 
 
 def main(arguments):
