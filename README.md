@@ -287,6 +287,7 @@ Runs too long for CI are make targets whose results are kept in `doc/` or `recor
 | `make idle-sense` | P 200k after a short gap and after 20 us of idle, four mismatch samples | Idle sense |
 | `make temperature` | the start-up search at 0 C, then that code restored with trim_load at 70 C and both banks sensed, at tt | `records/temperature/` |
 | `make temperature-model` | the model bench at 0 C and 70 C, then the loop model over a ramp from 0 to 70 C and back, with and without tracking | `records/temperature/model_drift.txt` |
+| `make datasheet` | the model bench at the four CI corners, then `doc/plots.py` on that run, which prints each plot's source | the plots of the [datasheet](doc/datasheet.rst) |
 
 `make temperature` covers DR-6, the drift of the trim with temperature. It runs the
 whole channel at tt and 0 C through the start-up search, compiles a host that restores
