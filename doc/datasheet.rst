@@ -1,0 +1,326 @@
+caber-read sense channel
+========================
+
+caber-read reads a cross-point resistive memory cell by turning the few millivolts that a
+voltage-mode read leaves on the bitline into a count. A second-order continuous-time
+noise-shaping loop runs at 100 MHz, and the counter that adds 100 of its decisions is the
+decimation filter. An input from 0 to 20 mV gives a count from 10 to 90, 4 counts per
+millivolt, so a P cell and an AP cell of the same bank read several counts apart. At power-up
+the channel trims its own feedback scale with a 5-bit code so that a 16 mV reference reads
+74, and in operation it repeats that reference sense in the background to follow the
+temperature.
+
+The channel is built on SKY130 at 1.8 V. int1, int2 and the feedback sources are drawn in
+Magic, the bias and the comparator are schematics, and the logic is synthesised on sky130hd.
+
+Block diagram
+-------------
+
+::
+
+   bl  ──┐                                                             clk
+         ├─mux─► int1 (-gm1, 1 pF) ─v1─► int2 (+gm2, 0.5 pF) ─v2─► comparator ──q──► caber_control
+   ref ──┘  cal    ▲  rst_int              ▲  rst_int      vcm ─┘   (q = v2 < vcm)      count[7:0] trim[4:0]
+                   │ +Ispan·q − Ispan/10   │ +I2·q                                        ready
+                   └──────── feedback (5-bit trim) ◄── q, qb ───────────┘   trim[4:0], cal, rst_int
+   bias (constant gm): vbp vbpc vbn vbnc to every block, vcm and vdump near vdd/2
+
+int1 pulls gm1·v(bl) out of v1. The feedback pushes Ispan into v1 while q is high and always
+sinks Ispan/10, and it pushes I2 straight into v2 while q is high, which gives the loop its
+stabilising zero. At balance the share of high decisions is (gm1·vin + Ispan/10)/Ispan, so
+the count is 10 + 4·vin[mV] when Ispan equals gm1 times 25 mV. The trim sets Ispan to
+Iu·(36 + code), so a higher code gives a lower count.
+
+Ports
+-----
+
+The analog channel (``caber_channel``):
+
+.. csv-table::
+   :header-rows: 1
+
+   port,dir,function
+   "vdd, vss",supply,1.62 to 1.98 V
+   bl,in,"bitline, 0 to 20 mV"
+   ref,in,"calibration reference, 16 mV"
+   clk,in,"100 MHz, the comparator decides on the rising edge"
+   cal,in,"1 selects ref, 0 selects bl (from caber_control)"
+   rst_int,in,1 holds both integrators at the reset level (from caber_control)
+   trim0..4,in,"trim code, trim0 is the least significant bit (from caber_control)"
+   q,out,"comparator decision, high while v2 is below vcm"
+
+The logic (``caber_control``):
+
+.. csv-table::
+   :header-rows: 1
+
+   port,dir,function
+   clk,in,100 MHz
+   rst_n,in,"asynchronous assert, synchronised release, held low 5 us after vdd is valid"
+   start,in,"begins a sense while ready is high, ignored otherwise"
+   trim_load,in,sampled at the release of rst_n: 1 restores trim_in instead of searching
+   trim_in[4:0],in,stored code for trim_load
+   q,in,"comparator decision, taken on the falling clock edge"
+   count[7:0],out,"count of the last user sense, 0 to 100"
+   trim[4:0],out,"trim code, to the feedback and to the user's store"
+   ready,out,"trimmed and idle, falls with start and rises with a new count"
+   "cal, rst_int",out,"input select and integrator reset, each from a flip-flop"
+
+Operating conditions
+--------------------
+
+.. csv-table::
+   :header-rows: 1
+
+   condition,range
+   supply,1.62 to 1.98 V
+   temperature,0 to 70 C
+   clock,100 MHz
+   bitline,"0 to 20 mV from the array: the cell read at 0.2 V, a 10 kohm sneak path to ground and 1 pF of bitline"
+   reference,16 mV through 10 kohm with 1 pF
+   reset,rst_n low for at least 5 us after vdd passes 1.5 V
+
+The cells of the two banks put these levels on the bitline.
+
+.. csv-table::
+   :header-rows: 1
+
+   cell,bitline (mV),"count, ideal scale"
+   "AP, 260 kohm",7.41,39.6
+   "P, 200 kohm",9.52,48.1
+   "AP, 130 kohm",14.29,67.1
+   "P, 100 kohm",18.18,82.7
+
+Performance
+-----------
+
+Every row of the specification and every row of the project's own is below, at the four
+corners of the sign-off run. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C,
+resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low) and
+ss_low_rc (ss at 1.62 V and 0 C with resistors and capacitors low). Typical is tt, and
+minimum and maximum are taken over the four corners.
+
+The source column says what was simulated:
+
+- E: int1, int2 and the feedback block as extracted from their layouts, with the bias and
+  the comparator as schematics, in the sign-off run of commit f9896ed (clean clone, empty
+  HOME, ``.ci/run``).
+- EM: the transistor half of the ``model`` bench, on the same netlists, in ``signoff sim
+  signoff/caber_read.toml model`` at the four corners on commit e0523a6.
+- M: the loop model of that same run, with every block figure taken from block runs at
+  the corner on the same netlists.
+- S: the comparator alone, a schematic (it is not drawn), in the sign-off run of f9896ed.
+
+Rows marked open miss their limit and stand in the open list with three recorded
+attempts each. Stretch rows are printed and gate nothing.
+
+Channel and transfer:
+
+.. csv-table::
+   :header-rows: 1
+
+   row,limit,tt,ss_cold,ff_hot,ss_low_rc,min,max,source
+   sep_small (counts),>= 5,9,9,8,9,8,9,E
+   sep_large (counts),>= 5,13,12,14,15,12,15,E
+   sense_tt (counts),">= 5, tt",9,,,,,,E
+   "sep_small_mc, 5 samples at tt",>= 5,,,,,8,9,E
+   "ref_count_mc, 5 samples at tt",72 to 76,,,,,74,75,E
+   power (uW),"<= 250, tt",187,137,265,175,137,265,E
+   vcm_ripple (mV),<= 0.1,0.062,0.048,0.075,0.092,0.048,0.092,E
+   power_up_reference,72 to 76,74,74,74,74,74,74,E
+   ref_count,72 to 76,74,73,73,74,73,74,EM
+   transfer_fit (counts),<= 3,0.4,0.8,0.4,0.8,0.4,0.8,EM
+   monotonic (reversals),0,0,0,0,0,0,0,EM
+   no_saturation (V),>= 0.4,0.86,0.76,0.95,0.75,0.75,0.95,EM
+   first_decision (ns),<= 400,189,189,189,149,149,189,EM
+   model_agreement (counts),<= 3,2.0,2.0,2.0,1.0,1.0,2.0,"EM, M"
+   trim_spare_codes,>= 1,9,10,7,9,7,10,M
+   "inl (counts), stretch",<= 0.5,0.41,0.55,0.27,0.50,0.27,0.55,M
+   histograms (counts),>= 1,2,2,2,2,2,2,M
+
+Power is given at every corner, but its row holds at tt only. The INL stretch row is
+missed at ss_cold by 0.045 count and met at the other corners. Its largest term there is
+the 0 mV level, which reads about half a count under the line (``inl.png``).
+
+Blocks:
+
+.. csv-table::
+   :header-rows: 1
+
+   row,limit,tt,ss_cold,ff_hot,ss_low_rc,min,max,source
+   int1_gain (dB),>= 66,80.9,80.3,80.2,79.4,79.4,80.9,E
+   int1_fu (MHz),1 to 5,1.65,1.27,2.26,2.19,1.27,2.26,E
+   int1_pm (deg),>= 60,72.3,69.1,73.0,66.7,66.7,73.0,E
+   "int1_noise, 1 kHz to 1 MHz (uV)",<= 100,68.2,69.4,67.3,57.9,57.9,69.4,E
+   int1_compression (%),<= 1,0.36,0.43,0.30,0.43,0.30,0.43,E
+   "int1_offset, sigma of 30 samples at tt (mV)",stretch,0.49,,,,,,E
+   "int1_offset_3sigma, 30 samples at tt (mV), open",+-1.5,,,,,-1.32,+1.65,E
+   "int1_step_error (counts), open",+-1,-3.87,-4.19,-3.53,-2.69,-4.19,-2.69,E
+   int2_gain (dB),>= 66,73.6,72.8,74.1,71.7,71.7,74.1,E
+   int2_fu (MHz),1 to 5,3.29,2.63,4.10,3.85,2.63,4.10,E
+   int2_pm (deg),>= 60,75.4,76.5,73.6,74.2,73.6,76.5,E
+   trim_step (%),<= 2.8,2.78,2.78,2.78,2.78,2.78,2.78,E
+   trim_monotonic (%),>= 0.1,1.52,1.52,1.53,1.51,1.51,1.53,E
+   "trim_monotonic_mc, 10 samples at tt (%)",>= 0.1,,,,,1.48,1.58,E
+   bias_startup (us),<= 5,1.97,2.91,1.41,2.01,1.41,2.91,E
+   ispan_startup (us),<= 5,4.10,4.92,3.52,4.22,3.52,4.92,E
+   vcm_range (of vdd),0.45-0.55,0.491,0.482,0.495,0.480,0.480,0.495,E
+   reset_recovery (mV),<= 5,1.8,4.9,2.5,2.0,1.8,4.9,E
+   comparator_hysteresis (mV),<= 0.2,0.064,0.051,0.050,0.048,0.048,0.064,S
+   comparator_kickback (mV),<= 0.1,0.002,0.0023,0.002,0.002,0.002,0.0023,S
+   comparator_delay (ns),<= 2,0.48,0.71,0.36,0.72,0.36,0.72,S
+   "comparator_offset, 3 sigma of 10 samples at tt (mV)",+-5,,,,,-3.9,+4.6,S
+
+The noise is a ``.noise`` estimate, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. The mismatch rows run at tt only.
+
+Logic, from the self-checking bench and the stock OpenROAD flow (no corners of their own):
+0 bench failures and 0 unknown outputs after reset in Icarus, 0 routing violations, worst
+setup slack 0.79 ns (ss_n40C_1v60) and hold slack 0.10 ns (ff_n40C_1v95) with a 5 % derate
+at a 10 ns clock, on 7308 um\ :sup:`2`. These come from ``signoff sim`` of the ``logic`` and
+``flow`` benches on commit b26e62d, which added trim tracking.
+
+Transfer
+--------
+
+.. image:: transfer.png
+
+The transistors read 1 to 2 counts above the loop model at 0 and 5 mV at tt, ss_cold and
+ff_hot and agree within 2 counts from 10 to 20 mV. The static balance, printed beside it,
+misses the transistors by 1.3 to 2.0 counts, within 0.25 count of the loop model at every
+corner, so the difference at the low end is not in the loop's dynamics (design notes,
+Model).
+
+.. image:: inl.png
+
+.. image:: histograms.png
+
+The histograms are 64 model senses a level with int1's noise, seeded. Neighbouring 1 mV
+levels never overlap, and the least gap between them is 2 counts at every corner.
+
+Sense timing
+------------
+
+A sense takes 158 clock cycles (1.58 us): 8 cycles with rst_int high, 50 warm-up cycles and
+100 counted cycles. The comparator decides on the rising clock edge, and the logic takes
+each decision on the falling edge half a period later, so the feedback and the counter see
+the same settled decision. The count adds the decisions of edges 51 to 150 after rst_int
+falls. ready falls with the accepted start and rises with the new count, about 160 cycles
+later. A start while ready is low is ignored.
+
+.. image:: sense.png
+
+The plot shows the 10 mV sense at tt on transistors (left, v1 and v2 drawn from their level
+just before the release, which is vdump) and on the loop model (right, about vcm). The
+reset switches lift v1 and v2 by about 4 mV as they open, the loop then takes about 90 ns to
+bring v1 to its working level, and both settle into the same short limit cycle. The loop
+leaves the reset level slowest at 0 mV, where the first high decision comes 149 to 189 ns
+after the release on transistors, well before counting starts at 500 ns.
+
+Power-up and trim
+-----------------
+
+Hold rst_n low for at least 5 us after vdd passes 1.5 V, because the feedback current takes
+up to 4.92 us to settle within 2 % (``ispan_startup`` at ss_cold). While rst_n is low
+ready is low, rst_int is high and the trim code is 16.
+
+At the release of rst_n the logic either searches or restores. The search is five senses
+of the reference with cal high, a binary search on "count >= 74" from the top bit, and one
+more sense of whichever of the last code c and c + 1 was not sensed. The code whose count
+lies closer to 74 is kept, the lower one on a tie. That is 6 senses, 9.5 us. Then ready
+rises, count holds the kept code's reference count and trim holds the code.
+
+With trim_load high at the release, trim_in is applied and one reference sense checks it.
+The restored code is kept when that count lies within 1 of 74, and otherwise the logic
+searches again. A user can therefore store the code after the first power-up and restore
+it afterwards, and the check catches a code that has gone stale with temperature.
+
+Background tracking
+-------------------
+
+The one-point trim follows the temperature at which it was found, because gm1 follows 1/R
+while Ispan follows the bias current, so the scale gm1·25 mV/Ispan goes as 1/(n·UT). On
+transistors at tt, a code found at 0 C read the reference at 69 at 70 C, 3 codes away
+(``make temperature``, record ``records/temperature/result.txt``, extracted). The loop
+model, with its block figures taken at 0 C and 70 C, moves 4 counts over the same 70 K and
+holds a code within the 72 to 76 window for 29 K or more either side of its search
+(``make temperature-model``, record ``records/temperature/model_drift.txt``). The
+transistors drift about 1.5 times faster than the model (0.086 against 0.057 count per K),
+and a kept code can read as low as 73, so without tracking a code holds within ±15 K of
+the temperature of its search.
+
+The logic therefore repeats the reference sense in the background. After 1024 user senses
+or 2\ :sup:`20` clock cycles (10.5 ms), whichever comes first, the next accepted start
+runs a reference sense with cal high before the user's sense. A reference count below 72
+steps the code down by one, a count above 76 steps it up by one, and the code stays within
+0 to 31. The busy period then holds two senses (3.2 us) and ready stays low throughout.
+Only the user's sense writes count.
+
+The temperature runs show both procedures at work:
+
+.. csv-table::
+   :header-rows: 1
+
+   case,result,source
+   "search at 0 C, tt","code 14, reference 75","E, ``make temperature``"
+   trim_load of that code at 70 C,"check reads 69, searches again",E
+   after the new search at 70 C,"code 11, reference 74",E
+   "P / AP 200k/260k, 100k/130k at 70 C","50 / 42 (gap 8), 81 / 68 (gap 13)",E
+   search at 0 C on the model,"code 15, reference 74","M, ``make temperature-model``"
+   "ramp 0 to 70 C and back, 1 K a tracking interval","code 15 to 13 to 14, reference 71 to 77 (137 of 140 within 72 to 76), least gaps 7 and 14",M
+   "same ramp without tracking, at 70 C","reference 70, small-bank gap 7",M
+   trim_load of code 15 at 70 C on the model,"check reads 70, code 12 kept",M
+
+The transistor rows come from one run of ``make temperature`` on commit 05fef9d and the
+model rows from one run of ``make temperature-model`` on commit a61a267, both with int1,
+int2 and the feedback block extracted.
+
+Power, area and layout
+----------------------
+
+The analog channel draws 187 uW from vdd at tt during a sense (137 uW at ss_cold and
+265 uW at ff_hot, where the supply is 1.98 V). The logic is not on the analog supply.
+
+.. csv-table::
+   :header-rows: 1
+
+   block,size (um),area (um\ :sup:`2`),layout
+   caber_int1,285.0 x 130.0,"37,047",``caber_int1_layout.png``
+   caber_int2,66.6 x 42.8,"2,847",``caber_int2_layout.png``
+   caber_feedback,140.3 x 296.7,"41,631",``caber_feedback_layout.png``
+   caber_control,(flow),"7,308","sky130hd, 42 % utilisation"
+
+The bias and the comparator are not drawn. Every drawn block has zero DRC errors in the
+kit's KLayout deck and in Magic, and an LVS match.
+
+.. image:: caber_int1_layout.png
+
+.. image:: caber_feedback_layout.png
+
+.. image:: caber_int2_layout.png
+
+Sensitivity
+-----------
+
+.. image:: sensitivity.png
+
+The count is noise-shaped against the comparator and the integrators, so their errors
+hardly reach it. Each panel sweeps one block figure of the loop model at tt, code 13, with
+every other figure at its block run's value and no noise, and shows the change of the count
+at 2, 10 and 18 mV. A comparator offset anywhere from -10 to +10 mV and an int2 gain
+anywhere from 30 to 90 dB move the count by at most 1. Hysteresis up to 5 mV and delay up
+to 5 ns also cost at most 1 count, far beyond the 0.064 mV and 0.72 ns that the comparator
+shows at its worst corners. int1's DC gain matters below about 50 dB,
+where the leak of v1 costs 1 to 2 counts, and int1 has 79 dB or more at every corner. The
+dotted lines mark the block runs' values.
+
+Plots
+-----
+
+``make datasheet`` runs the ``model`` bench at the four corners and draws the plots above
+from its run folders with ``doc/plots.py``, which also prints each plot's source, and
+``make layout-picture`` draws the layouts. The committed plots come from one run of
+``make datasheet`` on commit ab2c0b8. Every plot of the
+transfer, INL, histograms and sensitivity is from the loop model, except the transistor
+points of the transfer and the transistor sense, which are from the model bench's transistor
+senses on the extracted blocks.

@@ -7,6 +7,10 @@ of its decisions is the decimation filter. The 1-bit feedback spans -2.5 to 22.5
 input from 0 to 20 mV gives a count from 10 to 90 (4 counts per millivolt). At start-up the
 channel trims its own feedback scale so that a 16 mV reference reads 74.
 
+The [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, every row at
+every corner, the timing of a sense and of the search, the power-up, trim_load and tracking
+procedures, and the plots of the transfer, INL, histograms and sensitivity.
+
 ```
  bl  ──┐                                                             clk
        ├─mux─► int1 (-gm1, 1 pF) ─v1─► int2 (+gm2, 0.5 pF) ─v2─► comparator ──q──► caber_control
