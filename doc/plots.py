@@ -65,17 +65,6 @@ def log_figures(folder, names):
         raise RuntimeError(f"{path}: {error}") from None
 
 
-def least_squares_inl(levels, counts):
-    """Each count less the least-squares line through all of them."""
-    levels, counts = np.asarray(levels, dtype=float), np.asarray(counts, dtype=float)
-    if levels.ndim != 1 or levels.shape != counts.shape or levels.size < 3:
-        raise ValueError("need a count at each of at least three levels")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(counts))):
-        raise ValueError("a level or count is not a number")
-    slope, offset = np.polyfit(levels, counts, 1)
-    return counts - (slope * levels + offset)
-
-
 def read_inl(folder):
     """Levels and mean counts of model_inl.txt, checked against the inl_counts the bench printed."""
     path = run_file(folder, "model_inl.txt")
@@ -85,7 +74,7 @@ def read_inl(folder):
     levels, means = data[:, 0], data[:, 1]
     printed = log_figures(folder, ["inl_counts"])["inl_counts"]
     # the means are written to 4 decimals and the figure to 3
-    if abs(np.max(np.abs(least_squares_inl(levels, means))) - printed) > 2e-3:
+    if abs(np.max(np.abs(transfer.residuals(levels, means))) - printed) > 2e-3:
         raise RuntimeError(f"{path} does not give the inl_counts of {printed:g} that the bench printed")
     return levels, means
 
@@ -183,7 +172,7 @@ def plot_inl(folders, output):
     axes = figure.subplots()
     for colour, (corner, folder) in zip(colormaps["tab10"].colors, folders.items()):
         levels, means = read_inl(folder)
-        axes.plot(levels, least_squares_inl(levels, means), "o-", color=colour, markersize=3, label=corner)
+        axes.plot(levels, transfer.residuals(levels, means), "o-", color=colour, markersize=3, label=corner)
     axes.axhline(0, color="0.6", linewidth=1)
     axes.set_xlabel("input (mV)")
     axes.set_ylabel("INL (counts)")

@@ -3,11 +3,16 @@
 import numpy as np
 
 
-def fit_error(levels, counts):
-    """Largest distance of the counts from their least-squares line."""
+def residuals(levels, counts):
+    """Each count less the least-squares line through all of them."""
     levels, counts = _pair(levels, counts)
     slope, offset = np.polyfit(levels, counts, 1)
-    return float(np.max(np.abs(counts - (slope * levels + offset))))
+    return counts - (slope * levels + offset)
+
+
+def fit_error(levels, counts):
+    """Largest distance of the counts from their least-squares line."""
+    return float(np.max(np.abs(residuals(levels, counts))))
 
 
 def reversals(levels, counts):

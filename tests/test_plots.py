@@ -13,17 +13,17 @@ RELEASES = (200e-9, 2000e-9)
 def test_inl_is_the_distance_from_the_least_squares_line():
     levels = np.arange(5.0)
     bump = np.array([1.0, -2.0, 0.0, 2.0, -1.0])
-    inl = plots.least_squares_inl(levels, 3 + 2 * levels + bump)
+    inl = transfer.residuals(levels, 3 + 2 * levels + bump)
     assert inl == pytest.approx(bump, abs=1e-9)
     assert np.max(np.abs(inl)) == pytest.approx(transfer.fit_error(levels, 3 + 2 * levels + bump))
-    assert plots.least_squares_inl(levels, 10 + 4 * levels - bump) == pytest.approx(-bump, abs=1e-9)
+    assert transfer.residuals(levels, 10 + 4 * levels - bump) == pytest.approx(-bump, abs=1e-9)
 
 
 def test_inl_refuses_a_short_or_broken_list():
     with pytest.raises(ValueError):
-        plots.least_squares_inl([0.0, 1.0, 2.0], [1.0, 2.0])
+        transfer.residuals([0.0, 1.0, 2.0], [1.0, 2.0])
     with pytest.raises(ValueError):
-        plots.least_squares_inl([0.0, 1.0, 2.0], [1.0, np.nan, 3.0])
+        transfer.residuals([0.0, 1.0, 2.0], [1.0, np.nan, 3.0])
 
 
 def two_senses():
