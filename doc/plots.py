@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import decisions, ngspice, transfer
-from model.bench import HISTOGRAM_SENSES, INL_SENSES, LEVELS_MV
+from model.bench import HISTOGRAM_SENSES, INL_SENSES, LEVELS_MV, level_sense_name
 from model.loop import DECISIONS, PERIOD, WARMUP, LoopModel, LoopParameters
 
 CONFIGURATION = ROOT / "signoff" / "caber_read.toml"
@@ -206,10 +206,11 @@ def plot_histograms(folder, output):
 def plot_sense(folder, output):
     found = log_figures(folder, ["kept_code", f"count_{SENSE_MV:g}mv", f"model_count_{SENSE_MV:g}mv"])
     code = int(found["kept_code"])
-    time, columns = ngspice.table(run_file(folder, "level_senses.txt"), 5)
-    measured = sense_waves(time, *columns, LEVELS_MV.index(SENSE_MV))
-    if measured["senses"] != len(LEVELS_MV) or measured["count"] != found[f"count_{SENSE_MV:g}mv"]:
-        raise RuntimeError(f"{folder}/level_senses.txt does not give the counts that the bench printed")
+    sense_file = f"{level_sense_name(SENSE_MV)}.txt"
+    time, columns = ngspice.table(run_file(folder, sense_file), 5)
+    measured = sense_waves(time, *columns, 0)
+    if measured["senses"] != 1 or measured["count"] != found[f"count_{SENSE_MV:g}mv"]:
+        raise RuntimeError(f"{folder}/{sense_file} does not give the count that the bench printed")
     counts, _, waves = LoopModel(read_parameters(folder)).senses([SENSE_MV], code, keep_waves=True)
     if counts[0] != found[f"model_count_{SENSE_MV:g}mv"]:
         raise RuntimeError(f"{folder}: the loop model does not give the model_count_{SENSE_MV:g}mv it printed")
@@ -235,7 +236,7 @@ def plot_sense(folder, output):
     save(figure, output / "sense.png")
     held = ", ".join(f"{volts:.4f} V" for volts in measured["held"])
     return (f"tt, sense at {SENSE_MV:g} mV and code {code}, first {SHOWN_AFTER * 1e9:.0f} ns of the "
-            f"{(WARMUP + DECISIONS) * PERIOD * 1e9:.0f} ns sense. Left: transistor run (level_senses.txt), "
+            f"{(WARMUP + DECISIONS) * PERIOD * 1e9:.0f} ns sense. Left: transistor run ({sense_file}), "
             f"v1 and v2 less their level {HELD_BEFORE * 1e9:g} ns before the release ({held}), which is vdump. "
             f"Right: the loop model with the run's block figures, v1 and v2 about vcm, q as the feedback feels "
             f"it; {SOURCE}")

@@ -3,6 +3,7 @@
 Run by signoff once for each corner, with the corner's header and the cells' netlist.
 """
 
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -31,6 +32,8 @@ OFFSET_ROW = "int1_offset_3sigma"
 INL_SENSES = 16
 HISTOGRAM_SENSES = 64
 SEEDS = {"inl": 1601, "histograms": 6402}
+# transistor senses run side by side, each ngspice on one thread
+PARALLEL_DECKS = 5
 
 
 def offset_budget_mv(configuration=CONFIGURATION):
@@ -138,6 +141,23 @@ def simulate(senses, supply, folder, name):
     return counts, margin, first_high
 
 
+def simulate_apart(senses, supply, folder, names):
+    """Each sense in a deck of its own, which starts settled at that sense's sources, run
+    side by side on at most PARALLEL_DECKS threads. Returns the counts, the least rail
+    margin and the first-high delays, in the order of the senses."""
+    if len(names) != len(senses):
+        raise ValueError("one name is needed for each sense")
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_DECKS) as pool:
+        results = list(pool.map(lambda pair: simulate([pair[0]], supply, folder, pair[1]), zip(senses, names)))
+    counts = [result[0][0] for result in results]
+    first_high = [result[2][0] for result in results]
+    return counts, min(result[1] for result in results), first_high
+
+
+def level_sense_name(level_mv):
+    return f"level_{level_mv:g}mv"
+
+
 def stretch_rows(loop, code):
     """INL over 21 levels (each the mean of INL_SENSES noisy senses) and the least gap between
     the count histograms of neighbouring 1 mV levels, at the kept code."""
@@ -168,7 +188,8 @@ def main():
 
     # reference at the model's code and both neighbours, the closest kept
     codes = [code for code in (model_code - 1, model_code, model_code + 1) if 0 <= code <= 31]
-    counts, _, _ = simulate([(1, REFERENCE_MV, code) for code in codes], supply, folder, "reference_senses")
+    counts, _, _ = simulate_apart([(1, REFERENCE_MV, code) for code in codes], supply, folder,
+                                  [f"reference_code{code}" for code in codes])
     distance = [abs(count - TARGET) for count in counts]
     best = min(range(len(codes)), key=lambda index: (distance[index], codes[index] != model_code))
     code = codes[best]
@@ -176,7 +197,8 @@ def main():
     print(f"ref_count = {counts[best]}")
 
     # five levels at the kept code
-    measured, margin, first_high = simulate([(0, level, code) for level in LEVELS_MV], supply, folder, "level_senses")
+    measured, margin, first_high = simulate_apart([(0, level, code) for level in LEVELS_MV], supply, folder,
+                                                  [level_sense_name(level) for level in LEVELS_MV])
     print(f"first_high_ns = {first_high[LEVELS_MV.index(0.0)] * 1e9:.1f}")
     modelled, model_first_high = loop.senses(LEVELS_MV, code)
     print(f"model_first_high_ns = {model_first_high[LEVELS_MV.index(0.0)] * 1e9:.1f}")

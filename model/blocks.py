@@ -1,5 +1,6 @@
 """Block runs at the bench's corner, and the loop model's figures read from them."""
 
+import concurrent.futures
 import os
 import pathlib
 
@@ -251,6 +252,9 @@ def run(folder, supply):
     """Every block run of the model at the corner; returns (loop parameters, static model, figures)."""
     folder = pathlib.Path(folder)
     figures = {}
+    # the comparator's transient takes longest, so it runs beside the others
+    pool = concurrent.futures.ThreadPoolExecutor(1)
+    comparator_run = pool.submit(ngspice.run, project_deck("comparator"), folder, "comparator")
 
     ngspice.run(int1_deck(supply), folder, "int1_blocks")
     input_mv = sweep_points(INT1_SWEEP_MV)
@@ -264,8 +268,6 @@ def run(folder, supply):
     int1 = ngspice.figures(ngspice.run(project_deck("int1_ac"), folder, "int1_ac"),
                            ["gain_db", "fu_mhz", "pm_deg", "noise_uv"])
     int2 = ngspice.figures(ngspice.run(project_deck("int2_ac"), folder, "int2_ac"), ["gain_db", "fu_mhz", "pm_deg"])
-    comparator = ngspice.figures(ngspice.run(project_deck("comparator"), folder, "comparator"),
-                                 ["offset_mv", "hysteresis_mv", "delay_ns"])
 
     capacitance = {}
     for name, bench, node, probe in (("int1", "int1_ac", "v1", "Iprobe 0 v1 dc 0 ac 0"),
@@ -291,6 +293,8 @@ def run(folder, supply):
     i2 = np.array([into_v2[f"high{code}"] - into_v2[f"low{code}"] for code in range(32)])
 
     reset = ngspice.values(ngspice.run(reset_deck(supply), folder, "reset_level"), "reset", ["v1", "v2"])
+    comparator = ngspice.figures(comparator_run.result(), ["offset_mv", "hysteresis_mv", "delay_ns"])
+    pool.shutdown()
 
     parameters = LoopParameters(
         input_mv=input_mv, int1_na=pulled, int1_gain_db=int1["gain_db"], int1_fu_mhz=int1["fu_mhz"],
