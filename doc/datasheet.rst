@@ -103,13 +103,14 @@ minimum and maximum are taken over the four corners.
 The source column says what was simulated:
 
 - E: int1, int2 and the feedback block as extracted from their layouts, with the bias and
-  the comparator as schematics, in the sign-off run of commit f9896ed (clean clone, empty
-  HOME, ``.ci/run``).
-- EM: the transistor half of the ``model`` bench, on the same netlists, in ``signoff sim
-  signoff/caber_read.toml model`` at the four corners on commit e0523a6.
-- M: the loop model of that same run, with every block figure taken from block runs at
-  the corner on the same netlists.
-- S: the comparator alone, a schematic (it is not drawn), in the sign-off run of f9896ed.
+  the comparator as schematics.
+- EM: the transistor senses of the ``model`` bench, on the same netlists.
+- M: the loop model of the ``model`` bench, with every block figure taken from block runs
+  at the corner on the same netlists.
+- S: the comparator alone, a schematic (it is not drawn).
+
+Every figure comes from one sign-off run, ``.ci/run`` on a clean clone of commit 207360a
+with an empty HOME (``signoff run`` on ``signoff/caber_read.toml``).
 
 Rows marked open miss their limit and stand in the open list with three recorded
 attempts each. Stretch rows are printed and gate nothing.
@@ -129,13 +130,13 @@ Channel and transfer:
    vcm_ripple (mV),<= 0.1,0.062,0.048,0.075,0.092,0.048,0.092,E
    power_up_reference,72 to 76,74,74,74,74,74,74,E
    ref_count,72 to 76,74,73,73,74,73,74,EM
-   transfer_fit (counts),<= 3,0.4,0.8,0.4,0.8,0.4,0.8,EM
+   transfer_fit (counts),<= 3,0.9,1.2,0.4,1.3,0.4,1.3,EM
    monotonic (reversals),0,0,0,0,0,0,0,EM
-   no_saturation (V),>= 0.4,0.86,0.76,0.95,0.75,0.75,0.95,EM
+   no_saturation (V),>= 0.4,0.86,0.75,0.95,0.75,0.75,0.95,EM
    first_decision (ns),<= 400,189,189,189,149,149,189,EM
-   model_agreement (counts),<= 3,2.0,2.0,2.0,1.0,1.0,2.0,"EM, M"
+   model_agreement (counts),<= 3,2.0,2.0,2.0,2.0,2.0,2.0,"EM, M"
    trim_spare_codes,>= 1,9,10,7,9,7,10,M
-   "inl (counts), stretch",<= 0.5,0.41,0.55,0.27,0.50,0.27,0.55,M
+   "inl (counts), stretch",<= 0.5,0.45,0.55,0.27,0.50,0.27,0.55,M
    histograms (counts),>= 1,2,2,2,2,2,2,M
 
 Power is given at every corner, but its row holds at tt only. The INL stretch row is
@@ -177,8 +178,7 @@ devices are silent in a transient. The mismatch rows run at tt only.
 Logic, from the self-checking bench and the stock OpenROAD flow (no corners of their own):
 0 bench failures and 0 unknown outputs after reset in Icarus, 0 routing violations, worst
 setup slack 0.79 ns (ss_n40C_1v60) and hold slack 0.10 ns (ff_n40C_1v95) with a 5 % derate
-at a 10 ns clock, on 7308 um\ :sup:`2`. These come from ``signoff sim`` of the ``logic`` and
-``flow`` benches on commit b26e62d, which added trim tracking.
+at a 10 ns clock, on 7308 um\ :sup:`2` (the same sign-off run).
 
 Transfer
 --------
@@ -187,7 +187,7 @@ Transfer
 
 The transistors read 1 to 2 counts above the loop model at 0 and 5 mV at tt, ss_cold and
 ff_hot and agree within 2 counts from 10 to 20 mV. The static balance, printed beside it,
-misses the transistors by 1.3 to 2.0 counts, within 0.25 count of the loop model at every
+misses the transistors by 1.8 to 2.3 counts, within 0.25 count of the loop model at every
 corner, so the difference at the low end is not in the loop's dynamics (design notes,
 Model).
 
@@ -305,13 +305,15 @@ Sensitivity
 .. image:: sensitivity.png
 
 The count is noise-shaped against the comparator and the integrators, so their errors
-hardly reach it. Each panel sweeps one block figure of the loop model at tt, code 13, with
+hardly reach it. Each panel sweeps one block figure of the loop model at tt, code 14 (the kept code), with
 every other figure at its block run's value and no noise, and shows the change of the count
 at 2, 10 and 18 mV. A comparator offset anywhere from -10 to +10 mV and an int2 gain
 anywhere from 30 to 90 dB move the count by at most 1. Hysteresis up to 5 mV and delay up
 to 5 ns also cost at most 1 count, far beyond the 0.064 mV and 0.72 ns that the comparator
-shows at its worst corners. int1's DC gain matters below about 50 dB,
-where the leak of v1 costs 1 to 2 counts, and int1 has 79 dB or more at every corner. The
+shows at its worst corners. int1's DC gain matters below about 60 dB,
+where the leak of v1 costs 1 to 2 counts at 18 mV, and int1 has 79 dB or more at every
+corner. The count at 10 mV sits next to a step of one count at this code, so it moves by
+one for small changes of almost any figure. The
 dotted lines mark the block runs' values.
 
 Plots
@@ -319,8 +321,8 @@ Plots
 
 ``make datasheet`` runs the ``model`` bench at the four corners and draws the plots above
 from its run folders with ``doc/plots.py``, which also prints each plot's source, and
-``make layout-picture`` draws the layouts. The committed plots come from one run of
-``make datasheet`` on commit ab2c0b8. Every plot of the
+``make layout-picture`` draws the layouts. The committed plots were drawn by
+``doc/plots.py`` from the ``model`` bench's run folders of the sign-off run above. Every plot of the
 transfer, INL, histograms and sensitivity is from the loop model, except the transistor
 points of the transfer and the transistor sense, which are from the model bench's transistor
 senses on the extracted blocks.

@@ -573,9 +573,10 @@ Ispan took 5.11 us to settle at ss_cold on the extraction (row: 5 us)
 The model bench's reference read 71 at ss_cold on the extraction (row: 72 to 76)
    Its first reference sense followed a 16 mV step of the mux input, which the slow int1
    mirror leaves 4 counts low, so the code below the model's read too low to be kept. The
-   bench now starts from the first sense's sources and holds a sense whose input changed
-   100 cycles longer in reset, and reads 73 to 75 (same run). The step error itself is the
-   open row int1_step_error.
+   bench now starts each sense from a settled input, and reads 73 to 75 (same run). Each
+   transistor sense now runs in a deck of its own that starts from the operating point at
+   its sources, and the decks run side by side. The step error itself is the open row
+   int1_step_error.
 
 Model
 -----

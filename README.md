@@ -124,7 +124,8 @@ equations say, and a missing or garbled block figure fails.
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-23 at 08:54 UTC (commit 225ea7b). It ran `signoff run` on the four
+2026-12-23 at 14:44 UTC (commit 207360a), unless a paragraph names another run. It ran
+`signoff run` on the four
 configurations. `caber_int1`, `caber_int2` and `caber_feedback` ended SIGNOFF PASS, and
 `caber_read` ended SIGNOFF OPEN with two rows open in `signoff/pending`: int1's offset at
 three sigma and int1's settling after an input step. Only SIGNOFF PASS would be a
@@ -170,26 +171,24 @@ one sense of a bitline held at 16 mV):
 | feedback current within 2 % after vdd passes 1.5 V (`bias_startup`, row: 5 us) | 4.10 us | 4.92 us | 3.52 us | 4.22 us |
 
 Transfer (`model` bench: block runs at the corner, the search on the loop model, then
-transistors at the model's code and its neighbours and at 0 to 20 mV, each sense from a
-settled input). These figures come from `signoff sim signoff/caber_read.toml model` at the
-four corners on commit e0523a6, not from the CI run above; the transistor senses use the
-same netlists:
+transistors at the model's code and its neighbours and at 0 to 20 mV, each sense in a deck
+of its own that starts settled at its sources):
 
 | figure | tt | ss_cold | ff_hot | ss_low_rc |
 |---|---|---|---|---|
-| code from the loop model / code kept | 13 / 13 | 15 / 14 | 12 / 12 | 16 / 15 |
+| code from the loop model / code kept | 13 / 14 | 15 / 14 | 12 / 12 | 16 / 15 |
 | reference count on transistors (row: 72 to 76) | 74 | 73 | 73 | 74 |
-| transistor counts at 0, 5, 10, 15, 20 mV | 12 32 51 71 91 | 11 31 50 69 90 | 12 32 51 70 89 | 10 31 51 71 93 |
-| loop model at the same levels | 10 30 51 71 91 | 9 31 51 71 91 | 10 30 49 70 90 | 10 30 51 72 93 |
-| fit error of the 0 to 20 mV levels (row: at most 3 counts) | 0.4 | 0.8 | 0.4 | 0.8 |
-| loop model against transistors (row: at most 3 counts) | 2.0 | 2.0 | 2.0 | 1.0 |
-| static balance against transistors, printed beside it | 1.98 | 1.77 | 1.92 | 1.25 |
-| rail margin in those senses (row: at least 0.4 V) | 0.86 V | 0.76 V | 0.95 V | 0.75 V |
-| first high decision of a 0 mV sense after release, transistors / model (own row: 400 ns) | 189 / 240 ns | 189 / 200 ns | 189 / 250 ns | 149 / 140 ns |
+| transistor counts at 0, 5, 10, 15, 20 mV | 12 32 50 69 90 | 11 31 50 69 91 | 12 32 51 70 89 | 10 31 50 70 93 |
+| loop model at the same levels | 10 30 49 70 89 | 9 31 51 71 91 | 10 30 49 70 90 | 10 30 51 72 93 |
+| fit error of the 0 to 20 mV levels (row: at most 3 counts) | 0.9 | 1.2 | 0.4 | 1.3 |
+| loop model against transistors (row: at most 3 counts) | 2.0 | 2.0 | 2.0 | 2.0 |
+| static balance against transistors, printed beside it | 2.07 | 1.77 | 1.92 | 2.25 |
+| rail margin in those senses (row: at least 0.4 V) | 0.86 V | 0.75 V | 0.95 V | 0.75 V |
+| first high decision of a 0 mV sense after release, transistors / model (own row: 400 ns) | 189 / 230 ns | 189 / 200 ns | 189 / 250 ns | 149 / 140 ns |
 | spare trim codes with int1's offset at plus and minus 1.5 mV, loop model (own row: 1) | 9 | 10 | 7 | 9 |
-| INL over 21 levels, 16 noisy model senses each (stretch row: 0.5 counts) | 0.41 | **0.55** | 0.27 | 0.50 |
+| INL over 21 levels, 16 noisy model senses each (stretch row: 0.5 counts) | 0.45 | **0.55** | 0.27 | 0.50 |
 | least gap between the histograms of neighbouring 1 mV levels, 64 noisy model senses each (stretch row: 1 count) | 2 | 2 | 2 | 2 |
-| CPU time of the model for the INL and histogram senses | 1.7 s | 1.6 s | 1.6 s | 1.6 s |
+| CPU time of the model for the INL and histogram senses | 2.3 s | 1.7 s | 1.7 s | 1.7 s |
 
 The INL stretch row is missed at ss_cold. Stretch rows gate nothing, so it cannot stand in
 `signoff/pending`, and it is listed here instead. The transistors read about 2 counts above
@@ -234,28 +233,27 @@ balance, which missed the extracted channel by about 1 count more than the schem
 Layout checks: each drawn block has zero DRC errors in the kit's KLayout deck and in
 Magic, and an LVS match. Each configuration's planted layout fault is caught by LVS.
 
-Logic: these figures come from `signoff sim signoff/caber_read.toml logic --corner tt` on
-commit 085c9d8 and `signoff sim signoff/caber_read.toml flow --corner tt` on commit b26e62d,
-which added trim tracking (the RTL is the same in both), and not from the CI run above. The
+Logic, with trim tracking: the
 self-checking bench reports 0 failures and 0 unknown outputs after reset in Icarus. The
 stock OpenROAD flow (sky130hd) routes it with 0 violations on 7308 um² at 42 %
 utilization. With a 5 % derate the worst setup slack is 0.79 ns (ss_n40C_1v60) and the
-worst hold slack 0.10 ns (ff_n40C_1v95). The logic fault, applied to a copy of commit
-085c9d8, gave 128 bench failures. In the CI run the planted faults
-were each caught: two in circuits (patched in schematic and layout alike), one in the logic
-and one in each drawn block's layout.
+worst hold slack 0.10 ns (ff_n40C_1v95). The planted faults were each caught: three in
+circuits (patched in schematic and layout alike), one in the logic (128 bench failures) and
+one in each drawn block's layout.
 
-A third circuit fault, `i2_copy_one_unit`, came after that run and is not in it. It draws
-I2's copy in the feedback as one Ispan copy unit (W 0.5 um instead of 3.2 um) in schematic
-and layout alike, which cuts I2 from 0.79 to 0.15 of Ispan at tt (`feedback_dc`). The loop
-then falls into long limit cycles, and `signoff sim` of the `model` bench on the patched
-extractions gave fit errors of 6.6, 5.4, 10.8 and 5.7 counts at tt, ss_cold, ff_hot and
-ss_low_rc against 0.4, 0.8, 0.4 and 1.0 without it, so `transfer_fit` catches it at every
-corner.
+The third circuit fault, `i2_copy_one_unit`, is the one that moves a figure of the model. It
+draws I2's copy in the feedback as one Ispan copy unit (W 0.5 um instead of 3.2 um) in
+schematic and layout alike, which cuts I2 from 0.79 to 0.15 of Ispan at tt (`feedback_dc`),
+and the loop model reads the smaller I2 from its block run. The loop then falls into long
+limit cycles. In the CI run the `model` bench on the patched extractions gave fit errors of
+4.7, 6.0, 7.3 and 0.7 counts at tt, ss_cold, ff_hot and ss_low_rc, so `transfer_fit`
+catches it at three corners. At ss_low_rc the rail margin fell to 0.07 V.
 
 Time: one extracted channel run took 331 to 373 s of CPU for its 17.8 us, so one sense
-(1.58 us) takes about 30 s. CI's wall time was 1162 s on this 8-core machine (`.ci/run`
-prints it).
+(1.58 us) takes about 30 s. CI's wall time was 1533 s on this 8-core machine (`.ci/run`
+prints it), of which the planted faults took 325 s. The `model` bench runs its transistor
+senses side by side, five decks at a time, and took 4.3 to 4.4 minutes a corner in that run
+(2.7 minutes at tt with the machine to itself).
 
 ## Running it
 
