@@ -1,6 +1,5 @@
 """Datasheet plots from the model bench's run at the CI corners, with their sources."""
 
-import json
 import pathlib
 import sys
 import tomllib
@@ -93,9 +92,9 @@ def read_histograms(folder):
 def read_parameters(folder):
     path = run_file(folder, "model_parameters.json")
     try:
-        return LoopParameters.from_dict(json.loads(path.read_text()))
-    except (ValueError, TypeError) as error:
-        raise RuntimeError(f"{path}: {error}") from None
+        return LoopParameters.read(path)
+    except ValueError as error:
+        raise RuntimeError(str(error)) from None
 
 
 def sense_waves(time, clock, decision, reset, v1, v2, index):

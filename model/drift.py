@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import json
 import pathlib
 import re
 import sys
@@ -87,25 +86,10 @@ def interpolate(cold, hot, cold_c, hot_c, temperature_c):
     return LoopParameters(**figures)
 
 
-def load_parameters(path):
-    try:
-        values = json.loads(pathlib.Path(path).read_text())
-    except FileNotFoundError:
-        raise ValueError(f"{path} is missing") from None
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path} is not JSON: {error}") from None
-    if not isinstance(values, dict):
-        raise ValueError(f"{path} holds no block figures")
-    try:
-        return LoopParameters.from_dict(values)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{path}: {error}") from None
-
-
 def load_corner(folder):
     """Block figures, temperature and extracted cells of one corner's model bench run."""
     folder = pathlib.Path(folder)
-    parameters = load_parameters(folder / "model_parameters.json")
+    parameters = LoopParameters.read(folder / "model_parameters.json")
     try:
         header = (folder / "header.spice").read_text()
         cells = (folder / "cells.spice").read_text()

@@ -1,7 +1,9 @@
 """Time-stepped model of the sense loop, many senses at once."""
 
 import dataclasses
+import json
 import math
+import pathlib
 
 import numpy as np
 
@@ -87,6 +89,22 @@ class LoopParameters:
         if missing:
             raise ValueError(f"block figures missing: {', '.join(missing)}")
         return cls(**{name: values[name] for name in names})
+
+    @classmethod
+    def read(cls, path):
+        """Block figures from a JSON file that the model bench wrote; a missing or garbled file fails."""
+        try:
+            values = json.loads(pathlib.Path(path).read_text())
+        except FileNotFoundError:
+            raise ValueError(f"{path} is missing") from None
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path} is not JSON: {error}") from None
+        if not isinstance(values, dict):
+            raise ValueError(f"{path} holds no block figures")
+        try:
+            return cls.from_dict(values)
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"{path}: {error}") from None
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
