@@ -16,6 +16,7 @@ INT1_SWEEP_MV = (-3.0, 23.0, 0.5)
 SWING_INPUT_MV = 10.0
 # a driven output is within its swing while its current stays within this share of its value at vcm
 SWING_TOLERANCE = 0.05
+SWING_STEP_MV = 10.0
 NOISE_BAND_HZ = (1e3, 1e6)
 # the flicker part is fitted where the density still falls
 FLICKER_FIT_HZ = (1e3, 1e5)
@@ -58,7 +59,7 @@ Vin bl 0 0
 Vref ref 0 16m
 Vcal cal 0 0
 Vreset rst_int 0 0
-* v1 held at vcm plus a shift, so the held current is int1's output there, positive into v1
+* v1 held at vcm plus a shift, and pulled is the current int1 draws out of v1 there
 Vshift shift 0 0
 Ehold v1 shift vcm 0 1
 xint1 vdd 0 bl ref cal rst_int vdump v1 vbp vbpc vbn vbnc caber_int1
@@ -67,7 +68,7 @@ dc Vin {start}m {stop}m {step}m
 let pulled = -i(ehold) * 1e9
 wrdata int1_current.txt pulled
 alter Vin dc = {SWING_INPUT_MV}m
-dc Vshift {-supply / 2:g} {supply / 2:g} 10m
+dc Vshift {-supply / 2:g} {supply / 2:g} {SWING_STEP_MV:g}m
 let pulled = -i(ehold) * 1e9
 wrdata int1_swing.txt pulled
 .endc
@@ -86,7 +87,7 @@ Vshift shift 0 0
 Ehold v2 shift vcm 0 1
 xint2 vdd 0 v1 vcm vdump rst_int v2 vbp vbpc vbn vbnc caber_int2
 .control
-dc Vshift {-supply / 2:g} {supply / 2:g} 10m
+dc Vshift {-supply / 2:g} {supply / 2:g} {SWING_STEP_MV:g}m
 let pushed = i(ehold) * 1e9
 wrdata int2_swing.txt pushed
 .endc
@@ -259,7 +260,7 @@ def run(folder, supply):
     ngspice.run(int1_deck(supply), folder, "int1_blocks")
     input_mv = sweep_points(INT1_SWEEP_MV)
     pulled = _column(folder / "int1_current.txt", input_mv.size, "int1 sweep")
-    shift = np.arange(-supply / 2, supply / 2 + 0.005, 0.01)
+    shift = sweep_points((-supply / 2 * 1e3, supply / 2 * 1e3, SWING_STEP_MV)) * 1e-3
     int1_swing = swing_limits(shift, _column(folder / "int1_swing.txt", shift.size, "int1 swing"))
 
     ngspice.run(int2_deck(supply), folder, "int2_blocks")
