@@ -123,6 +123,8 @@ class LoopModel:
 
     def __init__(self, parameters):
         self.parameters = p = parameters
+        # int1's slope in nA/mV at each swept input, one-sided at the two ends
+        self.slopes = np.gradient(p.int1_na, p.input_mv)
         self.gm1 = float(self.int1_slope(0.0))
         if self.gm1 <= 0:
             raise ValueError("int1 must pull more current as its input rises")
@@ -139,21 +141,14 @@ class LoopModel:
         p = self.parameters
         vin_mv = np.asarray(vin_mv, dtype=float)
         inside = np.interp(vin_mv, p.input_mv, p.int1_na)
-        below = p.int1_na[0] + (vin_mv - p.input_mv[0]) * self._end_slope(0)
-        above = p.int1_na[-1] + (vin_mv - p.input_mv[-1]) * self._end_slope(-1)
+        below = p.int1_na[0] + (vin_mv - p.input_mv[0]) * self.slopes[0]
+        above = p.int1_na[-1] + (vin_mv - p.input_mv[-1]) * self.slopes[-1]
         current = np.where(vin_mv < p.input_mv[0], below, np.where(vin_mv > p.input_mv[-1], above, inside))
         return current * 1e-9
 
     def int1_slope(self, vin_mv):
         """Small-signal gm1 in S at an input."""
-        p = self.parameters
-        slopes = np.gradient(p.int1_na, p.input_mv) * 1e-6
-        return np.interp(vin_mv, p.input_mv, slopes)
-
-    def _end_slope(self, end):
-        p = self.parameters
-        index = (0, 1) if end == 0 else (-2, -1)
-        return (p.int1_na[index[1]] - p.int1_na[index[0]]) / (p.input_mv[index[1]] - p.input_mv[index[0]])
+        return np.interp(vin_mv, self.parameters.input_mv, self.slopes) * 1e-6
 
     def senses(self, vin_mv, code, noise_seed=None, keep_waves=False):
         """Counts of one sense at each input (mV), all at one code, run side by side.
