@@ -66,15 +66,16 @@ temperature: rtl layout extracted
 	PYTHON="$(PYTHON)" bash records/temperature.sh
 
 # block figures at 0 C and 70 C from the model bench, then the trim over a temperature ramp on
-# the loop model, outside CI. A missed row of the model bench does not stop this target, but
-# missing or garbled block figures do.
+# the loop model, outside CI. A missed row of the model bench (signoff's exit 1) does not stop
+# this target, but any other exit and missing or garbled block figures do.
 DRIFT := build/temperature_model
 temperature-model: layout extracted
 	rm -rf $(DRIFT)
 	mkdir -p $(DRIFT)
 	@echo "Model bench at tt_cold and tt_hot (about 6 minutes), then the loop model (about 40 s)."
-	signoff sim records/caber_records.toml model --corner tt_cold,tt_hot --samples 0 -j 2 \
-		--out $(DRIFT)/blocks > $(DRIFT)/blocks.txt 2>&1 || true
+	@status=0; signoff sim records/caber_records.toml model --corner tt_cold,tt_hot --samples 0 -j 2 \
+		--out $(DRIFT)/blocks > $(DRIFT)/blocks.txt 2>&1 || status=$$?; \
+	if [ $$status -gt 1 ]; then tail -20 $(DRIFT)/blocks.txt; exit 1; fi
 	$(PYTHON) -m model.drift $(DRIFT)/blocks/spec/model/tt_cold $(DRIFT)/blocks/spec/model/tt_hot \
 		--commit "$$(git describe --always --dirty 2>/dev/null || echo unknown)" > $(DRIFT)/model_drift.txt \
 		|| { tail -20 $(DRIFT)/blocks.txt; exit 1; }
