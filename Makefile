@@ -8,7 +8,8 @@ FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-CHANNEL_RUN := build/signoff/caber_read.sim.channel/spec/channel/tt/run.log
+CHANNEL_OUT := build/signoff/caber_read.sim.channel
+CHANNEL_RUN := $(CHANNEL_OUT)/spec/channel/tt/run.log
 DATASHEET_RUN := build/datasheet
 DATASHEET_CORNERS := tt,ss_cold,ff_hot,ss_cold_passives_low
 DATASHEET_JOBS ?= 4
@@ -17,15 +18,16 @@ DATASHEET_JOBS ?= 4
 
 all: rtl
 
-rtl: build/rtl/channel_host.vvp build/rtl/power_up_host.vvp build/rtl/idle_host.vvp build/rtl/search_host.vvp build/rtl/caber_control.vvp build/rtl/logic_tb.vvp
+rtl: build/rtl/channel_host.vvp build/rtl/idle_host.vvp build/rtl/search_host.vvp build/rtl/supply_host.vvp build/rtl/caber_control.vvp build/rtl/logic_tb.vvp
 
-# one host, four sequences: the channel's cells; reset held 5 us after the supply ramp,
-# then the search and one sense; P 200k after the search and again after 20 us of idle;
-# the search alone. The temperature run compiles a fifth with the code it restores.
-HOST_channel :=
-HOST_power_up := -P channel_host.RESET_HOLD=560 -P channel_host.READS=2
+# one host, four sequences: reset held 5 us after the supply ramp, then the search and the
+# channel's cells; P 200k after the search and again after 20 us of idle; the search alone;
+# the search and one sense 3 us later, while the supply steps.
+# The temperature run compiles a fourth with the code it restores.
+HOST_channel := -P channel_host.RESET_HOLD=560
 HOST_idle := -P channel_host.READS=3 -P channel_host.STEP_CELLS=0 -P channel_host.IDLE_CYCLES=2000
 HOST_search := -P channel_host.READS=1
+HOST_supply := -P channel_host.READS=2 -P channel_host.STEP_CELLS=0 -P channel_host.IDLE_CYCLES=300
 
 build/rtl/%_host.vvp: benches/channel_host.sv rtl/caber_control.sv
 	mkdir -p build/rtl
@@ -43,13 +45,19 @@ build/rtl/logic_tb.vvp: benches/logic_tb.sv rtl/caber_control.sv
 logic-bench: build/rtl/logic_tb.vvp
 	vvp -n $<
 
-# whole channel at typical: the search, then P and AP of both banks
-# A missed row does not stop this target; rows are judged by make test.
+# whole channel at typical: power-up, the search, then P and AP of both banks
+# A missed row does not stop this target; rows are judged by make test. The host prints a
+# line as each sense ends, which is followed in the log while signoff runs.
 channel:
 	@$(MAKE) -s rtl layout extracted
-	@echo "Simulating the whole channel at tt: the start-up search, then P and AP of both banks."
-	@echo "This takes about 7 minutes. The full ngspice log goes to $(CHANNEL_RUN)."
-	@signoff sim signoff/caber_read.toml channel --corner tt --samples 0 > build/channel.log 2>&1 || true
+	@echo "Simulating the whole channel at tt: the supply ramp, 5 us of reset, the start-up search,"
+	@echo "then P and AP of both banks. This takes 15 to 25 minutes, with a line as each sense ends."
+	@echo "The full ngspice log goes to $(CHANNEL_RUN)."
+	@rm -rf $(CHANNEL_OUT)
+	@signoff sim signoff/caber_read.toml channel --corner tt --samples 0 --out $(CHANNEL_OUT) \
+		> build/channel.log 2>&1 & sim=$$!; \
+	tail -F --pid=$$sim $(CHANNEL_RUN) 2>/dev/null | grep --line-buffered -E '^(reset released|sense [0-9]|ready: )'; \
+	wait $$sim || true
 	@$(PYTHON) benches/channel_table.py $(CHANNEL_RUN) || { tail -20 build/channel.log; exit 1; }
 
 # block benches at the crossings of supply, temperature and the passives' corners, outside CI
@@ -124,11 +132,34 @@ python-packages:
 model-tests: python-packages
 	$(PYTHON) -m pytest -q tests
 
+# caber_read on all eight cores, and the small configurations one after another beside it: they
+# take less time than caber_read's first wave of channel runs, and caber_read would leave a core
+# idle once they end. Each writes a log of its own, and the logs are printed once every run has ended.
+SIGNOFF_LOGS := build/signoff_logs
+SIGNOFF_MAIN := signoff/caber_read.toml
+SIGNOFF_MAIN_CORES ?= 8
+
 signoff: rtl layout extracted
-	@for config in $(CONFIGS); do \
+	@rm -rf $(SIGNOFF_LOGS)
+	@mkdir -p $(SIGNOFF_LOGS)
+	@run() { \
+		name=$$(basename $$1 .toml); begin=$$(date +%s); \
+		signoff run -j $$2 $$1 > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+		echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
+		echo "== $$1 ended after $$(( $$(date +%s) - begin )) s: $$(tail -1 $(SIGNOFF_LOGS)/$$name.log)"; \
+	}; \
+	echo "== signoff run on $(CONFIGS) side by side, logs in $(SIGNOFF_LOGS)"; \
+	$(if $(filter $(SIGNOFF_MAIN),$(CONFIGS)),run $(SIGNOFF_MAIN) $(SIGNOFF_MAIN_CORES) &) \
+	( for config in $(filter-out $(SIGNOFF_MAIN),$(CONFIGS)); do run $$config 1; done ) & \
+	wait; \
+	failed=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat $(SIGNOFF_LOGS)/$$name.log; \
+		[ "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 ] || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== signoff failed on$$failed"; exit 1; fi
 
 test: rtl layout extracted model-tests signoff
 

@@ -1,9 +1,10 @@
-caber-read channel: start-up search, then P and AP cells of both banks
+caber-read channel: supply ramp, reset held 5 us, start-up search, then P and AP cells of both banks
 * The logic and the sequence a user drives run in Icarus through d_cosim.
 
 .include channel_harness.spice
 
-Vdd vdd 0 {vdd}
+* 0.1 us ramp from 0.5 us, the fast ramp of bias_startup
+Vdd vdd 0 pwl(0 0 0.5u 0 0.6u {vdd})
 
 * array model: cell from 0.2 V, 10 kohm sneak path, 1 pF bitline
 * P 200k, AP 260k, P 100k and AP 130k by cell_select
@@ -16,11 +17,11 @@ Cbitline bl 0 1p
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/channel_host.vvp"]
 
 .control
-save count trim strobe rst_int v(vdd) i(vdd) xchannel.v1 xchannel.v2 xchannel.vcm
-tran 1n 17.8u 0 1n
+save count trim strobe ready rst_int v(vdd) i(vdd) xchannel.v1 xchannel.v2 xchannel.vcm
+tran 1n 22.1u 0 1n
 
 * counts, read where the host strobes them
-let half = v(vdd)[0] / 2
+let half = v(vdd)[length(time) - 1] / 2
 meas tran trim_code find v(trim) when v(strobe)=$&half rise=1
 meas tran ref_count find v(count) when v(strobe)=$&half rise=1
 meas tran count_p200k find v(count) when v(strobe)=$&half rise=2
@@ -31,6 +32,15 @@ let sep_small = count_p200k - count_ap260k
 let sep_large = count_p100k - count_ap130k
 echo "sep_small_counts = $&sep_small"
 echo "sep_large_counts = $&sep_large"
+
+* power-up: the first release and the end of the search, from vdd passing 1.5 V
+meas tran supply_valid when v(vdd)=1.5 rise=1
+meas tran search_release when v(rst_int)=$&half fall=1
+meas tran search_done when v(ready)=$&half rise=1
+let release_us = (search_release - supply_valid) * 1e6
+let search_us = (search_done - supply_valid) * 1e6
+echo "release_after_supply_us = $&release_us"
+echo "search_done_after_supply_us = $&search_us"
 
 * power and vcm over the counted microsecond of the first cell sense, the first release after the search
 meas tran search_end when v(strobe)=$&half rise=1
@@ -46,11 +56,10 @@ let vcm_ripple = vcm_pp * 1e3
 echo "vcm_ripple_mv = $&vcm_ripple"
 
 * integrator swing over every sense
-meas tran first_release when v(rst_int)=$&half fall=1
-meas tran v1_low min xchannel.v1 from=$&first_release to=17.8u
-meas tran v1_high max xchannel.v1 from=$&first_release to=17.8u
-meas tran v2_low min xchannel.v2 from=$&first_release to=17.8u
-meas tran v2_high max xchannel.v2 from=$&first_release to=17.8u
+meas tran v1_low min xchannel.v1 from=$&search_release to=22.1u
+meas tran v1_high max xchannel.v1 from=$&search_release to=22.1u
+meas tran v2_low min xchannel.v2 from=$&search_release to=22.1u
+meas tran v2_high max xchannel.v2 from=$&search_release to=22.1u
 let rail_margin = v1_low
 if v2_low < rail_margin
   let rail_margin = v2_low

@@ -29,6 +29,7 @@ module channel_host #(
   logic       ready_seen;
   logic       ready_once;
   logic [7:0] control_count;
+  int         senses;
 
   caber_control control (
       .clk,
@@ -59,6 +60,34 @@ module channel_host #(
     reads       = '0;
     ready_seen  = 1'b0;
     ready_once  = 1'b0;
+    senses      = 0;
+  end
+
+  // A line as each sense ends, so a long run can be followed in its log. The count and
+  // the code are read the cycle after sense_done, before the logic moves the code.
+  function automatic string sense_kind();
+    if (control.state == control.TRACK) return "tracking";
+    if (control.state == control.RESTORE) return "restore check";
+    if (control.cal) return "search";
+    case (cell_select)
+      2'd0: return "P 200k";
+      2'd1: return "AP 260k";
+      2'd2: return "P 100k";
+      default: return "AP 130k";
+    endcase
+  endfunction
+
+  always @(posedge clk) begin
+    if (rst_n && control.sense_done) begin
+      senses = senses + 1;
+      $display("sense %0d, %s: count %0d, trim %0d, %.2f us", senses, sense_kind(), control.last_count,
+               trim, $realtime / 1000.0);
+      $fflush;
+    end
+    if (rst_n && ready && !ready_once) begin
+      $display("ready: trim %0d kept, reference count %0d, %.2f us", trim, control_count, $realtime / 1000.0);
+      $fflush;
+    end
   end
 
   // Reset is held after power-up. Each time ready rises the count is strobed, and
@@ -68,7 +97,11 @@ module channel_host #(
   always @(posedge clk) begin
     if (!rst_n) begin
       hold <= hold + 16'd1;
-      if (hold == RESET_HOLD[15:0]) rst_n <= 1'b1;
+      if (hold == RESET_HOLD[15:0]) begin
+        rst_n <= 1'b1;
+        $display("reset released, %.2f us", $realtime / 1000.0);
+        $fflush;
+      end
     end else begin
       start      <= 1'b0;
       ready_seen <= ready;

@@ -2,6 +2,9 @@ comparator: caber_comparator hysteresis, offset, kickback, delay and supply curr
 
 .param center=0 ramp=1 step=0 coarse=0
 
+* Operating points go from Newton's iteration straight to source stepping: the bias's beta
+* multiplier leaves Newton unconverged, and gmin stepping took two to five times as long.
+.options gminsteps=0
 Vdd vdd 0 {vdd}
 Vcmp vdd vdd_cmp 0
 
@@ -32,11 +35,16 @@ Idown v2 0 pulse(0 {step} 113.05n 100p 100p 900p 20n)
 .control
 save v(vdd) v(v2) v(vcm) v(q) v(clk) i(Vcmp)
 
+* The ramps' steps may grow to 0.5 ns between clock edges (v2 moves 2 uV in that time); the
+* kit's LTE control still takes short steps through each regeneration. With the print step as
+* the largest step, the deck took 2.5 times as long (286 against 113 s at tt) for figures within
+* the ramps' 0.04 mV a cycle.
+
 * coarse threshold
 alterparam ramp = 0
 alterparam coarse = 1
 reset
-tran 50p 2.3u
+tran 50p 2.3u 0 0.5n
 let half = v(vdd)[0]/2
 let vdiff = v(v2) - v(vcm)
 meas tran t_coarse when v(q)=$&half fall=1 td=0.3u
@@ -49,7 +57,7 @@ alterparam coarse = 0
 reset
 
 * threshold ramps
-tran 50p 5.6u
+tran 50p 5.6u 0 0.5n
 let half = v(vdd)[0]/2
 let vdiff = v(v2) - v(vcm)
 meas tran t_up when v(q)=$&half fall=1 td=0.3u

@@ -1,5 +1,8 @@
 feedback_dc: caber_feedback currents at every trim code
 
+* Operating points go from Newton's iteration straight to source stepping: the bias's beta
+* multiplier leaves Newton unconverged, and gmin stepping took two to five times as long.
+.options gminsteps=0
 Vdd vdd 0 {vdd}
 XBIAS vdd 0 vbp vbpc vbn vbnc vcm vdump_bias caber_bias
 Vfeedback vdd feedback_supply 0

@@ -1,5 +1,8 @@
 int1_dc: first integrator output current against input, v1 held at vcm
 
+* Operating points go from Newton's iteration straight to source stepping: the bias's beta
+* multiplier leaves Newton unconverged, and gmin stepping took two to five times as long.
+.options gminsteps=0
 Vdd vdd 0 {vdd}
 Xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
 

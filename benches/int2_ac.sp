@@ -1,5 +1,8 @@
 int2_ac: caber_int2 open-loop gain, unity-gain frequency and phase margin
 
+* Operating points go from Newton's iteration straight to source stepping: the bias's beta
+* multiplier leaves Newton unconverged, and gmin stepping took two to five times as long.
+.options gminsteps=0
 Vdd vdd 0 {vdd}
 Vint2 vdd vdd_int2 0
 Xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias

@@ -2,6 +2,9 @@ caber-read integrator reset from either rail
 
 .include ../spice/caber_channel.spice
 
+* Operating points go from Newton's iteration straight to source stepping: the bias's beta
+* multiplier leaves Newton unconverged, and gmin stepping took two to five times as long.
+.options gminsteps=0
 Vdd vdd 0 {vdd}
 Vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 Rclock clock_source clk 200

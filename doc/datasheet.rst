@@ -105,15 +105,15 @@ The source column says what was simulated:
 - E: int1, int2 and the feedback block as extracted from their layouts, with the bias and
   the comparator as schematics.
 - EM: the transistor senses of the ``model`` bench, on the same netlists.
-- M: the loop model of the ``model`` bench, with every block figure taken from block runs
-  at the corner on the same netlists.
+- M: the loop model of the ``model`` and ``loop`` benches, with every block figure taken
+  from block runs at the corner on the same netlists.
 - S: the comparator alone, a schematic (it is not drawn).
 
-Every figure comes from one sign-off run, ``.ci/run`` on a clean clone of commit 207360a
+Every figure comes from one sign-off run, ``.ci/run`` on a clean clone of commit 3666e43
 with an empty HOME (``signoff run`` on ``signoff/caber_read.toml``).
 
-Rows marked open miss their limit and stand in the open list with three recorded
-attempts each. Stretch rows are printed and gate nothing.
+The row marked open misses its limit and stands in the open list, int1_offset_3sigma with
+three recorded attempts. Stretch rows are printed and gate nothing.
 
 Channel and transfer:
 
@@ -121,27 +121,31 @@ Channel and transfer:
    :header-rows: 1
 
    row,limit,tt,ss_cold,ff_hot,ss_low_rc,min,max,source
-   sep_small (counts),>= 5,9,9,8,9,8,9,E
-   sep_large (counts),>= 5,13,12,14,15,12,15,E
-   sense_tt (counts),">= 5, tt",9,,,,,,E
+   sep_small (counts),>= 5,8,9,9,9,8,9,E
+   sep_large (counts),>= 5,16,16,15,17,15,17,E
+   sense_tt (counts),">= 5, tt",8,,,,,,E
    "sep_small_mc, 5 samples at tt",>= 5,,,,,8,9,E
    "ref_count_mc, 5 samples at tt",72 to 76,,,,,74,75,E
-   power (uW),"<= 250, tt",187,137,265,175,137,265,E
-   vcm_ripple (mV),<= 0.1,0.062,0.048,0.075,0.092,0.048,0.092,E
-   power_up_reference,72 to 76,74,74,74,74,74,74,E
-   ref_count,72 to 76,74,73,73,74,73,74,EM
-   transfer_fit (counts),<= 3,0.9,1.2,0.4,1.3,0.4,1.3,EM
+   power (uW),"<= 250, tt",222,163,321,209,163,321,E
+   vcm_ripple (mV),<= 0.1,0.063,0.057,0.075,0.088,0.057,0.088,E
+   power_up_reference,72 to 76,74,75,74,74,74,75,E
+   ref_count,72 to 76,74,73,74,73,73,74,EM
+   transfer_fit (counts),<= 3,0.7,0.7,1.4,1.1,0.7,1.4,EM
    monotonic (reversals),0,0,0,0,0,0,0,EM
-   no_saturation (V),>= 0.4,0.86,0.75,0.95,0.75,0.75,0.95,EM
-   first_decision (ns),<= 400,189,189,189,149,149,189,EM
-   model_agreement (counts),<= 3,2.0,2.0,2.0,2.0,2.0,2.0,"EM, M"
-   trim_spare_codes,>= 1,9,10,7,9,7,10,M
-   "inl (counts), stretch",<= 0.5,0.45,0.55,0.27,0.50,0.27,0.55,M
+   no_saturation (V),>= 0.4,0.86,0.76,0.95,0.75,0.75,0.95,EM
+   first_decision (ns),<= 400,99,109,99,79,79,109,EM
+   model_agreement (counts),<= 3,1,3,2,2,1,3,"EM, M"
+   trim_spare_codes (codes),>= 1,7,7,5,8,5,8,M
+   model_transfer_fit (counts),<= 3,0.0,0.0,0.0,0.7,0.0,0.7,M
+   comparator_offset_counts (counts),<= 1,1,1,1,0,0,1,M
+   "inl (counts), stretch",<= 0.5,0.37,0.49,0.32,0.36,0.32,0.49,M
    histograms (counts),>= 1,2,2,2,2,2,2,M
+   supply_drift (counts),<= 1,0.15,0.21,0.08,0.09,0.08,0.21,"E, static balance"
+   "supply_step_up, searched at 1.62 V, sensed at 1.98 V (counts)","72 to 76, tt",76,,,,,,E
+   "supply_step_down, searched at 1.98 V, sensed at 1.62 V (counts)","72 to 76, tt",73,,,,,,E
 
-Power is given at every corner, but its row holds at tt only. The INL stretch row is
-missed at ss_cold by 0.045 count and met at the other corners. Its largest term there is
-the 0 mV level, which reads about half a count under the line (``inl.png``).
+Power is given at every corner, but its row holds at tt only. supply_drift is the static
+balance from block runs at 1.62 and 1.98 V at each corner's process and temperature.
 
 Blocks:
 
@@ -149,31 +153,37 @@ Blocks:
    :header-rows: 1
 
    row,limit,tt,ss_cold,ff_hot,ss_low_rc,min,max,source
-   int1_gain (dB),>= 66,80.9,80.3,80.2,79.4,79.4,80.9,E
-   int1_fu (MHz),1 to 5,1.65,1.27,2.26,2.19,1.27,2.26,E
-   int1_pm (deg),>= 60,72.3,69.1,73.0,66.7,66.7,73.0,E
-   "int1_noise, 1 kHz to 1 MHz (uV)",<= 100,68.2,69.4,67.3,57.9,57.9,69.4,E
-   int1_compression (%),<= 1,0.36,0.43,0.30,0.43,0.30,0.43,E
-   "int1_offset, sigma of 30 samples at tt (mV)",stretch,0.49,,,,,,E
-   "int1_offset_3sigma, 30 samples at tt (mV), open",+-1.5,,,,,-1.32,+1.65,E
-   "int1_step_error (counts), open",+-1,-3.87,-4.19,-3.53,-2.69,-4.19,-2.69,E
-   int2_gain (dB),>= 66,73.6,72.8,74.1,71.7,71.7,74.1,E
-   int2_fu (MHz),1 to 5,3.29,2.63,4.10,3.85,2.63,4.10,E
-   int2_pm (deg),>= 60,75.4,76.5,73.6,74.2,73.6,76.5,E
+   int1_gain (dB),>= 66,68.3,66.6,69.8,66.7,66.6,69.8,E
+   int1_fu (MHz),1 to 5,2.58,2.05,3.33,3.30,2.05,3.33,E
+   int1_pm (deg),>= 60,66.5,68.6,63.9,60.9,60.9,68.6,E
+   "int1_noise, 1 kHz to 1 MHz, larger of q low and q high (uV)",<= 100,72.1,75.6,68.5,63.7,63.7,75.6,E
+   int1_fu_match (fu over gm1/(2 pi C1)),0.85 to 1.15,1.04,1.04,1.03,1.02,1.02,1.04,E
+   int1_mirror_pole (over fu1),>= 3,4.23,4.52,3.85,3.89,3.85,4.52,E
+   int1_compression (%),<= 1,0.33,0.36,0.28,0.36,0.28,0.36,E
+   "int1_offset, sigma of 30 samples at tt (mV)",stretch,0.51,,,,,,E
+   "int1_offset_3sigma, 30 samples at tt (mV), open",+-1.5,,,,,-1.46,+1.59,E
+   int1_step_error (counts),+-1,-0.002,-0.004,-0.001,-0.000,-0.004,-0.000,E
+   int2_gain (dB),>= 66,73.6,73.0,74.0,72.0,72.0,74.0,E
+   int2_fu (MHz),1 to 5,3.30,2.67,4.10,3.92,2.67,4.10,E
+   int2_pm (deg),>= 60,75.2,76.2,73.5,74.0,73.5,76.2,E
    trim_step (%),<= 2.8,2.78,2.78,2.78,2.78,2.78,2.78,E
-   trim_monotonic (%),>= 0.1,1.52,1.52,1.53,1.51,1.51,1.53,E
-   "trim_monotonic_mc, 10 samples at tt (%)",>= 0.1,,,,,1.48,1.58,E
-   bias_startup (us),<= 5,1.97,2.91,1.41,2.01,1.41,2.91,E
-   ispan_startup (us),<= 5,4.10,4.92,3.52,4.22,3.52,4.92,E
+   trim_monotonic (%),>= 0.1,1.52,1.52,1.53,1.53,1.52,1.53,E
+   "trim_monotonic_mc, 10 samples at tt (%)",>= 0.1,,,,,1.50,1.56,E
+   bias_startup (us),<= 5,2.04,2.98,1.47,2.02,1.47,2.98,E
+   ispan_startup (us),<= 5,4.10,4.96,3.48,4.17,3.48,4.96,E
    vcm_range (of vdd),0.45-0.55,0.491,0.482,0.495,0.480,0.480,0.495,E
-   reset_recovery (mV),<= 5,1.8,4.9,2.5,2.0,1.8,4.9,E
-   comparator_hysteresis (mV),<= 0.2,0.064,0.051,0.050,0.048,0.048,0.064,S
-   comparator_kickback (mV),<= 0.1,0.002,0.0023,0.002,0.002,0.002,0.0023,S
+   reset_recovery (mV),<= 5,3.3,2.7,2.1,4.2,2.1,4.2,E
+   comparator_hysteresis (mV),<= 0.2,0.103,0.074,-0.008,0.047,-0.008,0.103,S
+   comparator_kickback (mV),<= 0.1,0.0022,0.0024,0.0020,0.0021,0.0020,0.0024,S
    comparator_delay (ns),<= 2,0.48,0.71,0.36,0.72,0.36,0.72,S
-   "comparator_offset, 3 sigma of 10 samples at tt (mV)",+-5,,,,,-3.9,+4.6,S
+   "comparator_offset, 3 sigma of 10 samples at tt (mV)",+-5,,,,,-3.95,+3.45,S
 
-The noise is a ``.noise`` estimate, because ngspice has no periodic noise analysis and its
-devices are silent in a transient. The mismatch rows run at tt only.
+The hysteresis is the difference of the rising and falling thresholds, each found to the
+threshold ramps' 0.04 mV a cycle, so at ff_hot, where the two lie closer than that, it reads
+slightly negative. The noise is a ``.noise`` estimate, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. It is run with q low and with q high, and with q high
+Ispan carries the noise of the bias and the feedback into v1. With q low it is 52.7, 53.6,
+52.0 and 46.2 uV. The mismatch rows run at tt only.
 
 Logic, from the self-checking bench and the stock OpenROAD flow (no corners of their own):
 0 bench failures and 0 unknown outputs after reset in Icarus, 0 routing violations, worst
@@ -185,18 +195,17 @@ Transfer
 
 .. image:: transfer.png
 
-The transistors read 1 to 2 counts above the loop model at 0 and 5 mV at tt, ss_cold and
-ff_hot and agree within 2 counts from 10 to 20 mV. The static balance, printed beside it,
-misses the transistors by 1.8 to 2.3 counts, within 0.25 count of the loop model at every
-corner, so the difference at the low end is not in the loop's dynamics (design notes,
-Model).
+The transistors and the loop model agree within 1 count from 0 to 15 mV at tt and ff_hot,
+and within 2 from 0 to 15 mV at every corner. At 20 mV the transistors read 1 to 3 counts
+under the model at ss_cold, ff_hot and ss_low_rc (90 against 93 at ss_cold), and the static
+balance, printed beside it, lies between them there (92.1 at ss_cold).
 
 .. image:: inl.png
 
 .. image:: histograms.png
 
 The histograms are 64 model senses a level with int1's noise, seeded. Neighbouring 1 mV
-levels never overlap, and the least gap between them is 2 counts at every corner.
+levels never overlap; the least gap between them is 2 counts at every corner.
 
 Sense timing
 ------------
@@ -212,16 +221,17 @@ later. A start while ready is low is ignored.
 
 The plot shows the 10 mV sense at tt on transistors (left, v1 and v2 drawn from their level
 just before the release, which is vdump) and on the loop model (right, about vcm). The
-reset switches lift v1 and v2 by about 4 mV as they open, the loop then takes about 90 ns to
-bring v1 to its working level, and both settle into the same short limit cycle. The loop
-leaves the reset level slowest at 0 mV, where the first high decision comes 149 to 189 ns
-after the release on transistors, well before counting starts at 500 ns.
+reset switches lift v1 and v2 by a few millivolts as they open, the loop then takes about
+80 ns to bring v1 to its working level, and both settle into limit cycles, the transistors'
+about twice as long as the model's. The loop leaves the reset level slowest at 0 mV, where
+the first high decision comes 79 to 109 ns after the release on transistors, well before
+counting starts at 500 ns.
 
 Power-up and trim
 -----------------
 
 Hold rst_n low for at least 5 us after vdd passes 1.5 V, because the feedback current takes
-up to 4.92 us to settle within 2 % (``ispan_startup`` at ss_cold). While rst_n is low
+up to 4.96 us to settle within 2 % (``ispan_startup`` at ss_cold). While rst_n is low
 ready is low, rst_int is high and the trim code is 16.
 
 At the release of rst_n the logic either searches or restores. The search is five senses
@@ -278,16 +288,16 @@ int2 and the feedback block extracted.
 Power, area and layout
 ----------------------
 
-The analog channel draws 187 uW from vdd at tt during a sense (137 uW at ss_cold and
-265 uW at ff_hot, where the supply is 1.98 V). The logic is not on the analog supply.
+The analog channel draws 222 uW from vdd at tt during a sense (163 uW at ss_cold and
+321 uW at ff_hot, where the supply is 1.98 V). The logic is not on the analog supply.
 
 .. csv-table::
    :header-rows: 1
 
    block,size (um),area (um\ :sup:`2`),layout
-   caber_int1,285.0 x 130.0,"37,047",``caber_int1_layout.png``
+   caber_int1,306.7 x 133.2,"40,851",``caber_int1_layout.png``
    caber_int2,66.6 x 42.8,"2,847",``caber_int2_layout.png``
-   caber_feedback,140.3 x 296.7,"41,631",``caber_feedback_layout.png``
+   caber_feedback,140.3 x 298.3,"41,856",``caber_feedback_layout.png``
    caber_control,(flow),"7,308","sky130hd, 42 % utilisation"
 
 The bias and the comparator are not drawn. Every drawn block has zero DRC errors in the
@@ -305,15 +315,14 @@ Sensitivity
 .. image:: sensitivity.png
 
 The count is noise-shaped against the comparator and the integrators, so their errors
-hardly reach it. Each panel sweeps one block figure of the loop model at tt, code 14 (the kept code), with
+hardly reach it. Each panel sweeps one block figure of the loop model at tt, code 11 (the kept code), with
 every other figure at its block run's value and no noise, and shows the change of the count
-at 2, 10 and 18 mV. A comparator offset anywhere from -10 to +10 mV and an int2 gain
-anywhere from 30 to 90 dB move the count by at most 1. Hysteresis up to 5 mV and delay up
-to 5 ns also cost at most 1 count, far beyond the 0.064 mV and 0.72 ns that the comparator
-shows at its worst corners. int1's DC gain matters below about 60 dB,
-where the leak of v1 costs 1 to 2 counts at 18 mV, and int1 has 79 dB or more at every
-corner. The count at 10 mV sits next to a step of one count at this code, so it moves by
-one for small changes of almost any figure. The
+at 2, 10 and 18 mV. A comparator offset anywhere from -10 to +10 mV, hysteresis up to 5 mV
+and delay up to 5 ns move the count by at most 1, far beyond the 0.10 mV and 0.72 ns that
+the comparator shows at its worst corners, and int2's DC gain does not move it from 30 to
+90 dB. int1's DC gain costs 1 count at 10 mV from about 65 dB down and 2 counts at 18 mV
+at 30 dB; int1 has 66.6 dB or more at every corner. The count at 10 mV sits next to a step
+of one count at this code, so it moves by one for small changes of almost any figure. The
 dotted lines mark the block runs' values.
 
 Plots
@@ -322,7 +331,8 @@ Plots
 ``make datasheet`` runs the ``model`` bench at the four corners and draws the plots above
 from its run folders with ``doc/plots.py``, which also prints each plot's source, and
 ``make layout-picture`` draws the layouts. The committed plots were drawn by
-``doc/plots.py`` from the ``model`` bench's run folders of the sign-off run above. Every plot of the
+``doc/plots.py`` from the ``model`` bench's run folders of the sign-off run above (commit
+3666e43). Every plot of the
 transfer, INL, histograms and sensitivity is from the loop model, except the transistor
 points of the transfer and the transistor sense, which are from the model bench's transistor
 senses on the extracted blocks.

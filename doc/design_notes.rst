@@ -50,6 +50,17 @@ Large buffer devices made the reset recovery worse
    of nanoseconds to recover. Short units of small area, no MIM on the PMOS gate and
    replicas at two units settle within a few nanoseconds.
 
+A reset from the rails left v1 5.35 mV from vcm at ss_cold after int1's redesign (row: 5 mV)
+   v1 from vss lagged vdump by about 8.8 mV after the 8 reset cycles while int1's source
+   capacitors and fold nodes recovered, and the other channel of the bench, reset the other
+   way, left vdump 3.4 mV above vcm. Twice the width in int1's two reset switches brought
+   v1 to 0.5 mV but pushed vdump harder, and v2 ended 5.33 mV off. A vdump buffer of twelve
+   units a side instead of eight, with int1 unchanged, gives 2.67 mV at ss_cold and 3.25 mV
+   at tt; both changes together gave 5.56 mV, and the switches 1.5 times wider alone 4.16 mV
+   (``reset_recovery`` at ss_cold on copies of the netlist, then the bench on the new bias;
+   int1, int2 and the feedback extracted). Ten units gave 3.81 mV. The four more units a side
+   draw 6.6 uA more at tt (the bias alone, 29.4 against 36.1 uA).
+
 The PMOS gate had no headroom at ss_cold
    With the PMOS wells at vdd the gate sat at 0.03 V. The wells sit on the sources.
 
@@ -74,6 +85,44 @@ The bias draws 27 uA at tt, up from 10.5 uA
    2 mV at 0.8 uA, and the short PMOS runs the output pairs at 1.3 to 2.1 times their
    replica current. It was left there because the reset recovery has only 0.5 mV to spare
    at ss_cold.
+
+The core's current rose 5 % from 1.62 to 1.98 V
+   At a fixed trim code the static balance read the reference 3.2 counts lower at 1.98 V
+   than at 1.62 V at tt (``supply`` bench, extracted, before the change), and 2.9 to 4.1
+   counts at the other corners. XP2's drain sits on XN1's gate, so its source-drain voltage
+   followed vdd from 1.12 to 1.48 V, and channel-length modulation of XP2, of the unit
+   copies XP3 and XP4 and of XN2 (drain on pgate) lifted the core and every unit by about
+   5 %. Each copy of pgate now sits on a W/L 32/1 device with the same gate, which holds the
+   unit's drain about 0.2 V under vdd, and XN2 has a cascode on vbnc. A cascode on vbpc
+   was not used because vbpc itself comes from vbn, and the core would then have a
+   zero-current state that the start-up cannot leave. The fixed difference between XP1's
+   and XP2's drains lowered the core current by about a fifth, so XR1 is 38.5 um instead of 49 um,
+   which gives 1.00 uA at tt again. Over the supply range XP3 now moves 0.8 to 1.0 %
+   (operating points on the schematic, four corners).
+
+DC operating points need true gmin stepping
+   With the self-cascoded copies and the cascode on XN2 together, Newton's iteration does
+   not converge on the bias within its 100 iterations, dynamic gmin stepping fails in most
+   operating points, and ngspice falls back to true gmin stepping: 600 to 1750 iterations for
+   the bias alone (tt, ss_cold, ff_hot). Either change alone converged without it. signoff
+   runs ngspice in HSPICE compatibility, where a dc sweep solves every point from scratch, so
+   each point of a sweep paid the same: the model's int1 and int2 sweeps took 190 and 100 s
+   of CPU at tt, most of a block run's time. Three changes now cover it. Every deck with an
+   operating point on the bias sets ``gminsteps=0``, which goes from Newton straight to
+   source stepping, a power-up of the sources in about 330 iterations at each of the three
+   corners (``int1_ac`` in 11 s against 31 s at tt, its figures within 0.3 uV; the channel
+   decks, whose operating point is at zero supply, keep the default). The model's sweeps run
+   as transients over a staircase of levels, each read at the end of its hold, so that each
+   step starts from the last (Model, below). ``.nodeset`` on the bias's lines also let Newton
+   converge in 13 iterations, but only with values within about 30 mV of each corner's own,
+   so it is not used.
+
+vbp is driven by three units
+   The feedback's self-cascoded reference copy (Feedback, below) put about 290 um\ :sup:`2`
+   more gate on vbp. The unit gates then rose 0.5 us later after power-up, and Ispan settled
+   in 5.20 us at ss_cold on the schematic, against 4.67 us before. Three cascoded units in
+   parallel for vbp's source and sink keep vbp at the same level and bring it to 4.54 us on
+   the schematic and 4.88 us on the extraction (``bias_startup``), for 2 uA more.
 
 Feedback
 --------
@@ -135,6 +184,48 @@ The unit gates came back slowly after the boost
    With only the diode copy as its load the follower let the gates fall with a time constant
    near 0.8 us, and they sagged about 10 mV under the channels' charging current. Two
    cascoded bias units and 3 uA in the follower fixed it.
+
+int1's input noise read 100.4 uV with q high on the old int1 (row int1_noise: 100 uV)
+   ``int1_ac`` held q low, so Ispan never flowed into v1 during ``.noise``, while q is high
+   10 to 90 % of a sense. The bench now runs ``.noise`` in both states and the row takes
+   the larger. With q high the noise from 1 kHz to 1 MHz is 100.4 uV at tt, 102.3 at
+   ss_cold, 98.2 at ff_hot and 85.5 at ss_cold_passives_low, against 68.2, 69.4, 67.3 and
+   57.9 uV with q low (``signoff sim signoff/caber_read.toml int1_ac``, extracted int1, int2
+   and feedback). The schematic gives 98.6 uV at tt. Ispan carries the current noise of the
+   bias's beta multiplier and of the feedback's own fixed units into v1. On the schematic
+   at tt the largest shares with q high are the bias's xn6 (31 uV) and xn3 (28 uV), int1's
+   replica sink xmrefs (28 uV) and the feedback's fixed units (26 uV), against 14, 14, 21
+   and none with q low. These figures are all on the old int1, whose gain above its slow
+   mirror's pole was half its gm1, so every noise current at v1 read twice as large at the
+   input there. With the buffered mirror (First integrator) the same runs give 72.1, 75.6,
+   68.5 and 63.7 uV with q high, and 52.7, 53.6, 52.0 and 46.2 uV with q low (extracted,
+   commit cdaf7a2).
+
+Ispan rose 9 % from 1.62 to 1.98 V at a fixed code
+   With the bias holding (above), Ispan still rose 5.6 % at tt while gm1 rose 1.0 %. The
+   reference copy XREFP (W/L 3.95/4) added 1.6 % through channel-length modulation, since its
+   drain sits on reference_gate at 1.25 to 1.36 V. The rest came from the unit gate follower,
+   whose drain was on vdd while the level shift it copies is a diode, and its output
+   conductance moved unit_gate 2 mV against the reference over the supply range. A
+   cascode on XREFP from vbpc has no room at ss_cold_passives_low, where reference_gate sits
+   1.36 V high at 1.62 V and leaves 0.26 V for two devices. XREFP is now W/L 12/9.5 on top
+   of eight W/L 12/2 devices with the same gate, which hold its drain about 0.2 V under vdd
+   with 0.07 V left across them at that corner. The follower stands under a native
+   nfet_03v3_nvt (W/L 8/0.9) on the same gate, whose small Vgs keeps the follower's drain
+   about 0.4 V over unit_gate at any supply. Ispan now moves 1.3 to 1.9 % and the drift of
+   the reference is 0.39 to 0.57 counts (``supply`` bench, extracted, four corners).
+
+A longer follower did not remove its offset
+   Follower and level shift at L 6 and L 8 (same W/L) still moved unit_gate 1.5 mV over the
+   supply range, and an lvt cascode at L 0.5 on the follower left it only 60 mV of drain
+   voltage, which moved 3 mV with vdd through the cascode's own drain-induced barrier
+   lowering. Only the native device leaves the follower well in saturation.
+
+Short devices under the reference copy moved with vdd
+   The self-cascode needs a bottom device of high W/L. At L 0.5 and L 1 (W/L 38) the drift
+   at code 13, where these trials read about 84, was 1.1 and 0.9 counts at tt against 0.5
+   at L 2 (operating points on the schematic), from their own drain-induced barrier
+   lowering, so the eight L 2 devices were kept.
 
 First integrator
 ----------------
@@ -216,11 +307,75 @@ Noise analysis returned no data
 
 A sense read 3 counts low after a 20 mV step of its input
    Half of the pair's current change reaches v1 through the mirror, and the 8/16 mirror
-   that brought the offset down settles with about 380 ns. When counting begins 560 ns
-   after the step, int1 still owes 2.7 to 3.0 counts of charge (``int1_step``). Faster
-   mirrors (2/16, 2/12, 2/8) settle in time but bring their pole up to int1's fu and take
-   the phase margin under its row, so the mirror stays and the row int1_step_error is
-   open with the three attempts in ``records/int1_step/``.
+   that brought the offset down settled with about 380 ns. When counting began 560 ns
+   after the step, int1 still owed 2.7 to 3.0 counts of charge (``int1_step``). Faster
+   mirrors alone (2/16, 2/12, 2/8, the three attempts in ``records/int1_step/``) brought
+   their pole up to int1's fu and took the phase margin under its row. The redesign below
+   replaces that mirror.
+
+Why the mirror is short, degenerated and buffered
+   A mirror's pole is its diode's conductance over the capacitance on the diode node, and
+   its share of the offset is that same conductance times its threshold mismatch. For
+   long devices on their own diode the two trade directly, so a mirror fast enough for
+   3 fu1 would have put about 0.5 mV more offset at the input. We split the node in two.
+   The mirror's gates hang on a native follower (nfet_03v3_nvt, Vgs near -0.1 V), so the
+   high-impedance node mira carries only drains and the follower's gate. The mirror itself
+   is eight short lvt units a side (W/L 16/1, 128 um\ :sup:`2`) in weak inversion on about
+   120 kohm each, which cuts its mismatch current by about 5 and keeps the units' own
+   transit far above fu. The resistors' mismatch adds little at 0.5 to 1 uA. The native
+   device is the only follower that fits: a PMOS follower put mira under the fold nodes at
+   ss_cold, and an NMOS one put it above the cascodes' reach. A short mirror on its own
+   diode with source resistors (no follower) was worked out and not simulated: the
+   resistors multiply the drain and wiring capacitance on the diode node, which left its
+   pole near 4 MHz. The mirror pole is now 19 to 25 MHz on the schematic and 12 to 15 MHz
+   extracted, 4.7 to 6.3 times fu1, and a sense after a 20 mV step owes under 0.01 count
+   at every corner (``int1_ac`` and ``int1_step``, extracted).
+
+A standard-threshold mirror left its gates at 0.67 V
+   The kit's pfet_01v8 has a threshold near 1 V, so at 1.8 V the follower put mira at
+   0.47 V and the NMOS cascode below it in triode. The mirror stays lvt.
+
+The buffered 8/16 mirror was still slow
+   With the gates on a follower the mirror pole read only 1.4 to 4 MHz. An L = 16 um device
+   has a transit frequency near 1 MHz at 0.5 uA, so its drain current lags its gate
+   whatever drives the gate. Hence the short units.
+
+The follower oscillated at 3 uA
+   Against 1.2 pF of long-mirror gates, a follower pole near 6 MHz under the loop through
+   mira (tens of MHz with only drains on it) gave a relaxation oscillation in the step
+   bench, while the AC figures looked fine. With short units the gates carry less, and the
+   follower runs 4 uA for 218 uS. Adding capacitance on mira made it worse (9.9 dB of
+   peaking with 60 fF).
+
+Phase margin 49 degrees once fu reached gm1/(2 pi C1)
+   With the tail capacitor gone fu rose from 2.0 to 3.0 MHz (schematic, tt), and the pair's
+   own current lagged 30 degrees there. The pair's gate charge on its source resistors
+   makes a pole near 7 MHz, and the wells on the sources coupled the drain junctions into
+   the drains through the moving source. The wells now sit on vdd (the pair keeps more
+   voltage across it for the higher threshold), 2.6 pF of MIM across each source resistor
+   puts a zero on the pole, and the cascodes run 1 uA so that the fold poles sit near
+   15 MHz (1.3 uA since, below). Phase margin 64 to 70 degrees at tt, ss_cold and ff_hot and 60.5 at
+   ss_cold_passives_low on the schematic. More cascode current (1.25 uA) gave 2 degrees
+   more for 3 dB of gain and was not kept.
+
+The extraction took 3 to 4 degrees at ss_cold_passives_low
+   The first extraction gave 57.2 degrees there. Removing the fold nodes' wiring capacitance
+   from the extracted netlist gave back 4.7 degrees, and removing the mirror nodes' another
+   4.7; a larger source capacitor (3.2 pF) and twice the follower current gave 0.4 and 0.8.
+   A 6 kohm res_high_po in series with the integrating capacitor gave 61.9 degrees, but at
+   each decision Ispan stepped v1 by about 3 mV through it. int2's input carried those steps
+   onto vcm (ripple 0.127 mV at ss_cold_passives_low and 0.102 at ff_hot, row 0.1 mV), and
+   the reset from the rails slowed to 10.2 mV at ss_cold (row 5 mV), so it was removed. The
+   cascodes now run 1.3 uA (feed W = 13 um) and the follower 8 uA, which gives 60.9 degrees
+   extracted at ss_cold_passives_low and 63.9 to 68.6 elsewhere, for a gain of 66.6 dB at
+   ss_cold against the 66 dB row (``signoff sim signoff/caber_read.toml int1_ac`` at the four
+   corners, extracted, commit cdaf7a2).
+
+The reset from vss read 5.35 mV at ss_cold (row reset_recovery: 5 mV)
+   After the redesign, v1 starting at vss still lags vdump after 8 cycles while the fold
+   nodes and the source capacitors recover from the rail. Reset switches of twice the width
+   brought v1 to 0.5 mV but left v2 at 5.33 mV, because v1's faster charge kicked vdump, so
+   they stay as they were and the row is open.
 
 Second integrator
 -----------------
@@ -356,7 +511,9 @@ fills the lower half. It is one column of five-device stacks, whose drains and g
 left on m1 to m2 trunks and whose sources run right to a vss trunk of their own, on m2
 from the unit rows and on m3 from the reference rows. Above it stand two NMOS rows and
 four PMOS rows over channels of m3 tracks, wired as in int2, and every trunk stands in
-one column on the left. The block is 140.08 um by 296.54 um (41539 um\ :sup:`2`).
+one column on the left. The native cascode of the unit gate follower ends the lowest NMOS
+row, and the eight lower devices of the reference copy end the first PMOS row. The block is
+140.08 um by 298.14 um (41764 um\ :sup:`2`).
 
 The array holds the 36 fixed units, the 31 trim units and the 42 reference stacks of
 XREFERENCE and XDIODE, three to a row, with a dummy stack at each end. It is mirrored
@@ -383,7 +540,7 @@ rows carry their sources on m3, because the straps cross them on m2.
 ``signoff run signoff/caber_feedback.toml`` checks DRC, LVS and the trim_step row on the
 extracted netlist, with the bias as its schematic. feedback_dc is a DC bench, so the
 extraction, which adds only capacitance, gives exactly the schematic's figures (extracted,
-from that configuration's run on 2026-12-23):
+from that configuration's run on 2026-12-23 at commit 032b371):
 
 .. list-table::
    :header-rows: 1
@@ -393,13 +550,13 @@ from that configuration's run on 2026-12-23):
      - Ispan at code 13 (nA)
    * - tt
      - 2.781
-     - 520.5
+     - 520.2
    * - ss_cold
      - 2.779
-     - 440.7
+     - 448.1
    * - ff_hot
      - 2.781
-     - 645.5
+     - 649.0
 
 Dummy stacks failed LVS
    The dummy stacks had their gates and outer stripes on vss but their four inner nodes
@@ -426,28 +583,25 @@ First integrator layout
 ``layout/caber_int1.tcl`` draws int1 the way ``layout/caber_int2.tcl`` draws int2, and
 ``make layout`` writes ``build/layout/caber_int1.gds``. Four rows of units stand over
 channels of m3 tracks. From the bottom they are the input mux, the select and reset
-inverters, the reset switch and the NMOS cascodes, then the sinks with their replica and
-the tail capacitor, then the input pair, and at the top the PMOS tail, mirror, cascodes,
-replica feed and reset switch in one n-well. The resistor strings stand to the right of the
-rows and reach the lowest and the highest channel, and the 1 pF MIM stands beyond them.
-The block is 284.98 um by 130.0 um (37047 um\ :sup:`2`).
+inverters, the reset switch, the NMOS cascodes and the follower's sink, then the sinks with
+their replica and the native follower, then the input pair, and at the top the PMOS tail,
+mirror, cascodes, replica feed and reset switch in one n-well. The resistor strings stand to
+the right of the rows and reach the lowest and the highest channel. Beyond them stand the
+1 pF MIM and a column of the two source capacitors. The block is
+306.7 um by 133.2 um (40851 um\ :sup:`2` in the caber_int1 configuration's run).
 
 Each side of the pair is two groups of 11 fingers that share their stripes, A B B A between
-dummies. The A groups sit in n-wells of their own and the two B groups share one, each on
-its side's source, and the dummies sit in wells on vdd.
-The sinks and the replica are R A B B A R in units of W = 16 um, and the mirror and its
-cascodes are A B B A in units of half their width, both between dummies. The three 798 um
-resistors are ten stripes of 78.67 um each, the sinks' strings in A B B A order between the
-replica's, and the 90 um source resistors two stripes of 44.37 um. A stripe carries its own
-head resistance, so the stripes are shorter than a tenth and the strings keep the
-single resistor's value within 0.1 %. The tail and its cascode are drawn whole, as int2's
-are. The schematic is written in the drawn form: the units are kit devices with
-m = mult = n, and the strings are series instances.
-
-The mirror in W = 4 um units sits in another width bin of the lvt model than a whole
-W = 8 um device. With the mirror whole and everything else as drawn the schematic gives
-82.7 dB at tt, and with the units 80.9 dB and the mirror node 9 mV higher. We keep the
-units for the matching.
+dummies, all in one n-well on vdd.
+The sinks and the replica are R A B B A R in units of W = 16 um, the mirror A B B A in
+units of four W = 16 um fingers and its cascodes A B B A in units of half their width, all
+between dummies. The three 798 um resistors are ten stripes of 78.67 um each, the sinks'
+strings in A B B A order between the replica's, the 90 um source resistors two stripes of
+44.37 um, and the mirror's resistors two 0.35 um stripes of 62.5 um a side in A B B A order.
+A stripe carries its own head resistance, so the stripes are shorter than a tenth and the
+strings keep the single resistor's value within 0.1 %. The tail and its cascode are drawn
+whole, as int2's are. The native follower is ten fingers of W = 10 um with 2 um cleared on
+each side for its thick-oxide diffusion. The schematic is written in the drawn form: the
+units are kit devices with m = mult = n, and the strings are series instances.
 
 ``signoff run signoff/caber_int1.toml`` checks DRC, LVS and the int1_gain row on the
 extracted netlist. The bias, int2 and the feedback block in int1_ac are their schematics.
@@ -489,6 +643,18 @@ Offset 1.82 mV sigma with the units written as m = n
    m = mult = n the draw is divided by sqrt(n), as for n separate units, and the offset is
    0.46 mV sigma over 30 samples at tt.
 
+A short from vdd to the substrate after the redesign
+   Three more left trunks (mgate, vbn, vbnc) ran into the first units of every row, whose
+   stubs start 11 um from the edge, and joined vdd, vss and bl. The rows now start at
+   13.4 um.
+
+Two channels overlapped
+   The follower's nets made c1l fourteen tracks tall, into c1u. c1u moved up 1.2 um.
+
+A via under a MIM
+   A via2 inside the source capacitors' bottom plates broke capm.8. The tail reaches the
+   plates on an m3 riser from a via2 below the column.
+
 The pair's wells broke LU.3
    A tap on one side of an 11-finger group leaves its far fingers more than 15 um away.
    Each group has a well tap on both sides, and the mirror units a tap after each.
@@ -507,6 +673,27 @@ Preamplifier offset sigma 4.6 mV
 Single stage too slow
    450 um resistors reached only 17 to 26 MHz because of their own capacitance. Two
    100 kohm stages reached 50 MHz at tt.
+
+Offset 5.9 mV at 3 sigma over 10 samples once the bias gained eight devices (row: 5 mV)
+   The kit draws each device's mismatch in netlist order, so four more vdump units a side
+   in the bias (Bias, above) gave every later device another draw. On the new draws the
+   comparator read -5.91 mV at 3 sigma (CI at commit 0dddbba), where it had read 4.6 mV;
+   the same samples through the comparator bench with its older 50 ps steps agreed within
+   0.04 mV, so the bench did not move it. The design sat near its row on any draw. On these
+   draws at tt (schematic, 10 samples): the second pair at W/L 8/1.2 gave 5.22 mV, the
+   first stage's loads at W 0.7 um 4.96 mV, both 4.14 mV; the loads at W 1.41 um 4.49 mV,
+   and with the second pair at W/L 5.66/0.85 3.95 mV, which the comparator now carries.
+   The preamplifier's lag from v2 to the latch inputs rises from 2.03 to 2.45 ns at 12.5 MHz
+   (an ac run of the bias and comparator at tt) and its gain from v2 from 30.7 to 28.1;
+   clock to q stays 0.48 ns, and the hysteresis reads 0.10 mV within the ramps' 0.04 mV.
+
+The comparator bench took 5 minutes a corner
+   Its threshold ramps ran with the 50 ps print step as the largest step, 112,000 steps for
+   5.6 us. The ramps now let the steps grow to 0.5 ns between edges, while the kit's error
+   control still takes short steps through each regeneration: 113 s against 286 s at tt, with
+   the offset and hysteresis within the ramps' 0.04 mV a cycle (0.007 against 0.018 mV and
+   0.038 against 0.064 mV) and the delay, kickback and current unchanged. The bench runs at
+   every corner, over 10 samples, and in every block run of the model.
 
 Decisions 6 ns behind v2
    The two 100 kohm stages, the second stage's W = 6 um, L = 0.5 um gates on the first
@@ -578,6 +765,22 @@ The model bench's reference read 71 at ss_cold on the extraction (row: 72 to 76)
    its sources, and the decks run side by side. The step error itself is the open row
    int1_step_error.
 
+A channel run passed its 20-minute limit on a busy machine
+   The 17.8 us deck from the operating point ran 20 minutes at tt with the machine's load
+   near 5 and had not ended (1204 s of CPU), where it had taken 16.5 minutes with the
+   machine nearly to itself. The deck from the supply ramp took 24.4 minutes under that
+   load, 1413 s of transient CPU time for its 22.1 us. The bench's limit is now 30 minutes,
+   the most a run may take, and the deck ends 0.15 us after the last strobe.
+
+A looser tolerance moved the counts by 3
+   With ``reltol=2e-3`` and ``bypass=1`` the extracted channel ran 30 % faster (5 us at tt,
+   226 s against 325 s of CPU beside each other), but the model bench's transistor senses read
+   13, 29, 49 and 73 at 0, 5, 10 and 15 mV against 10, 31, 50 and 70 with the defaults, and
+   model_error_counts rose from 1.0 to 3 (``model`` at tt, extracted; that run also started
+   the sense decks' operating points with source stepping). The sense decks and the channel
+   keep ngspice's default tolerances and operating point. ``trtol=20`` and ``itl4=30`` changed nothing,
+   and a 300 ps clock edge took as long.
+
 Model
 -----
 
@@ -609,3 +812,54 @@ The transistors read 2 counts high at 0 and 5 mV
    about 0.45 fC into v1 for each high pulse, but the transistors make 34 pulses at 10 mV
    and read no more than the model there, so that is not the cause either. The difference
    is left open. It is within the model_agreement row (2.0 against 3 counts).
+
+int1's lag came from another frequency than its rate
+   The model's rate is gm1 from the DC sweep over C1, because the count's balance rests on
+   int1's DC current, and that integrator crosses unity gain at gm1/(2 pi C1), 2.59 MHz at
+   tt. tau1 came from int1_ac's phase margin at int1_ac's own fu, 1.65 MHz, which lies lower
+   because int1's mirror pole takes part of gm1 away at high frequency. The model now reads
+   int1's phase at gm1/(2 pi C1) in int1_ac's circuit, 60.4 degrees of margin there
+   against 72.3 at fu, with a gain of 0.72 where an ideal integrator has 1 (``loop`` bench
+   at tt, extracted). tau1 goes from 30.8 to 34.8 ns. The lag acts on int1's own current
+   only, which is steady while the input is held, so the noiseless counts, the search and
+   model_error_counts do not move (2.0 counts at all four corners, ``model`` bench), and
+   only the noise that the model draws is filtered differently. As the mirror pole rises, int1_ac's fu moves toward gm1/(2 pi C1) and the
+   two readings meet.
+
+The block sweeps took most of the model's time
+   The int1 current sweep, the two swing sweeps and the feedback's 64 operating points took
+   about 8 of the 9 minutes of a block run at tt (CI at fdec754, loaded machine), because in
+   HSPICE compatibility every point is solved from scratch (Bias, above). Each now runs as a
+   transient over a staircase: a pwl source steps through the levels with a 10 ns ramp and a
+   hold, and each level is read at the end of its hold, where the pwl's corner puts a time
+   point. int1's input levels are held 1 us, three times its slowest settling (its 2.6 pF
+   source capacitors on about 120 kohm); the swing levels, read only where the current leaves
+   its value by 5 %, 0.3 us; each feedback code 4 us with q high and 0.5 us with q low. With
+   the trapezoidal rule the current of the source that holds v1 rang through a hold as the
+   steps grew, 5 % of the feedback's current 2 us after a code step and 0.03 nA in int1's
+   sweep, so these decks integrate with Gear's method. At tt against the operating points:
+   int1's current within 0.001 nA at every level, the swing limits the same (-350 / +560 mV
+   for int1, -660 / +560 mV for int2), the feedback's currents within 0.06 nA at every code.
+   The three int1 and int2 decks take 14 s of CPU together against about 290 s, the
+   feedback's 23 s against about 80 s.
+
+The comparator offset moved the count by 2 at tt (row comparator_offset_counts: 1)
+   On the final int1 the CI run at fdec754 read 2 counts at tt at the reference, 0 to 1 at
+   the other corners. Over the comparator offset in 1 mV steps from -8 to +8 mV, the model's
+   count at 16 mV went 74, 75, 76, 74, 74, 75, ... at the kept code, while 0, 5 and 20 mV did
+   not move: with 50 decisions of warm-up the loop's start still sets the phase of its limit
+   cycle at the reference, and v1's spread at the decision instants is 1.0 to 1.2 of the
+   count's step, so two senses of one level can end up to 2 counts apart whatever the
+   offset. With 80 decisions of warm-up the count held 75 at every offset. I2 raised by 25 to
+   50 % kept the change at 1 count over 41 levels and 11 offsets at tt and ss_cold, but not
+   at ff_hot, so I2 is unchanged. The block runs' staircase sweeps moved int1's current by
+   0.03 nA at tt, which moved the model's code from 11 to 12 and the figure to 1 count
+   (``loop`` bench at tt, ss_cold and ff_hot, extracted). The row is met, and the figure rests
+   on where the limit cycle falls.
+
+The model's noise came from the q-low run
+   The model now weights the power density of both ``.noise`` runs by the time q is high
+   at the reference (74 counts of 100), which gives 93.1 uV at tt against 68.2 uV before
+   (``loop`` bench, extracted). The INL over 21 levels came out 0.33, 0.36, 0.30 and 0.40
+   counts at tt, ss_cold, ff_hot and ss_cold_passives_low, and the least histogram gap 2, 2,
+   1 and 2 counts (``model`` bench).

@@ -6,7 +6,8 @@ cases by hand and ran no simulation. Each finding is listed with its failing cas
 severity, the fix that the design carries and the test or run that covers it. "Exists"
 says whether that test is in the project now. A second reading of the plan found the
 cases SR-1 to SR-4, which follow the first table. The first whole channel was reviewed
-in turn (CR-1 to CR-11, the last table).
+in turn (CR-1 to CR-11), and then the drawn core with the plan beyond the specification
+(DC-1 to DC-14, the last table).
 
 First review
 ------------
@@ -130,9 +131,8 @@ First review
    * - DR-15
      - The search could start before the bias settles.
      - minor
-     - rst_n is held low 5 us after vdd is valid, and the channel bench starts from the
-       operating point.
-     - ``bias_startup`` and the ``power_up`` bench, which ramps vdd and holds reset 5 us
+     - rst_n is held low 5 us after vdd is valid.
+     - ``bias_startup`` and the ``channel`` bench, which ramps vdd and holds reset 5 us
        before the search, row ``power_up_reference`` at every corner.
      - yes
    * - DR-16
@@ -232,7 +232,8 @@ offset at the corner extremes, and the level at which each sense starts.
      - A follower drives the unit gates from a small diode of short unit stacks, and a
        start-up boost lifts the gates while the long channels fill.
      - ``bias_startup`` loaded by the real blocks, row ``ispan_startup`` (5 us), and the
-       ``power_up`` bench, row ``power_up_reference`` (72 to 76), at every corner.
+       ``channel`` bench from the supply ramp, row ``power_up_reference`` (72 to 76), at
+       every corner.
      - yes
    * - CR-2
      - int1's offset was 3.8 mV at 3 sigma against the 1.5 mV the trim absorbs. At ff_hot
@@ -302,4 +303,106 @@ offset at the corner extremes, and the level at which each sense starts.
      - minor
      - Figures are read from standard output alone, and a missing one is named.
      - Unit test ``test_a_missing_figure_is_named``, and the model bench at the crossings.
+     - yes
+
+Review of the drawn core
+------------------------
+
+With int1, int2 and the feedback drawn, the netlists, layouts and benches were read again
+and the plan beyond the specification was reviewed with them. Findings marked (plan) are
+about work not yet built, whose plan carries the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - DC-1
+     - int1's 8/16 mirror had its pole near 1 MHz, under fu1, so a sense after a 20 mV input step read 2.7 to 4.2 counts low and int1_ac's fu lay well under gm1/(2 pi C1).
+     - serious
+     - Eight short lvt mirror units a side on source resistors, their gates on a native follower; pair wells on vdd, 2.6 pF across each source resistor, 1.3 uA cascodes and an 8 uA follower (design notes, First integrator).
+     - Rows ``int1_step_error`` (1 count), ``int1_fu_match`` (0.85 to 1.15) and ``int1_mirror_pole`` (3 fu1 or more) at every corner on the extraction, ``int1_pm`` and ``int1_offset_3sigma``.
+     - yes (offset row open, three attempts of the new design)
+   * - DC-2
+     - Ispan rose 9.1 % from 1.62 to 1.98 V at a fixed code and gm1 3.9 %, so a code searched at one end of the supply read about 3 counts off at the other.
+     - serious
+     - Self-cascoded core copies and a cascode on the core's NMOS pair in the bias, a self-cascoded reference copy and a native cascode on the unit gate follower in the feedback (design notes, Bias and Feedback).
+     - Row ``supply_drift`` on the static balance from block runs at 1.62 and 1.98 V, at every corner; rows ``supply_step_up`` and ``supply_step_down`` on the whole channel at tt, the start-up search at one end of the supply, a 0.5 us ramp to the other and a sense of the reference (72 to 76 counts).
+     - yes
+   * - DC-3
+     - int1_ac held q low, so the noise row left out the feedback's noise, which flows into v1 while q is high.
+     - serious
+     - ``.noise`` runs with q low and with q high, the row takes the larger, and the loop model weights the two spectra by the reference's duty.
+     - Row ``int1_noise`` on the larger figure, and the ``loop`` and ``model`` benches' noise.
+     - yes
+   * - DC-4
+     - (plan) The self-referenced read's two senses started from different steps, so a P cell's B - A reached the threshold.
+     - serious
+     - Sense A gets the same cal-high interval as sense B, 2 us default, threshold from the model's 10,000 cells.
+     - The two-column transistor run and the model's error count, with the modes.
+     - no (modes not built)
+   * - DC-5
+     - (plan) Write-back and restore were single signals while the state is per column.
+     - serious
+     - write_ap, trim_in and bit per column, bit_valid from the end of sense B, write_error after WRITE_CYCLES.
+     - Logic bench cases for a mixed pattern, a missing write_done and a trim_load with different codes, with the bank.
+     - no (bank not built)
+   * - DC-6
+     - (plan) A shared vcm and vdump fail at eight columns.
+     - serious
+     - A vdump follower and a filtered vcm in each column off the shared tap.
+     - caber_bias loaded by eight columns at every corner, and the two-column run's vcm ripple, with the bank.
+     - no (bank not built)
+   * - DC-7
+     - (plan) The first draft of the bank runs took CI past 30 minutes.
+     - serious
+     - The power-up run folds into the channel run, the I2 fault aims at the short ``loop`` bench, configurations run side by side; the block sweeps run as staircase transients and the block benches start from source stepping (design notes, Bias and Model).
+     - CI's wall and CPU time, printed by ``.ci/run``. The nine extracted channel runs alone hold CI above 30 minutes on this machine (README, CI time).
+     - partly (CI takes about 70 minutes)
+   * - DC-8
+     - (plan) A 1-count limit on the difference of two single senses measured quantisation.
+     - serious
+     - DC-2's two rows.
+     - DC-2.
+     - yes
+   * - DC-9
+     - The warm-up absorbs the comparator's offset only up to about +9.5 mV, twice its 3-sigma row.
+     - minor
+     - None needed.
+     - Row ``comparator_offset_counts`` on the loop model at every corner (at most 1 count with the offset at -5 and +5 mV).
+     - yes
+   * - DC-10
+     - int1's fu was thin at ss_cold (1.27 MHz extracted, a low sample near 1.1).
+     - minor
+     - With DC-1, fu follows gm1/(2 pi C1).
+     - int1_ac over 30 samples at ss_cold, recorded once in ``records/int1_fu_ss_cold.rst``.
+     - yes
+   * - DC-11
+     - int1's sinks had 84 mV over saturation at ss_cold.
+     - minor
+     - With DC-1's re-sizing.
+     - ``int1_ac`` prints ``sink_margin_v`` and ``mirror_margin_v``.
+     - yes
+   * - DC-12
+     - Some comments no longer matched the circuit.
+     - minor
+     - A reason beside a device once, history in the design notes.
+     - Reading.
+     - yes
+   * - DC-13
+     - The datasheet lacks what integration needs.
+     - minor
+     - With the macro, which gives its area, pins and LEF.
+     - Reading, with the macro.
+     - no (macro not built)
+   * - DC-14
+     - ``make channel`` was silent for minutes.
+     - minor
+     - The host prints a line as each sense ends, and ``make channel`` follows the log.
+     - A new-user run from a clean clone.
      - yes

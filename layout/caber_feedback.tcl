@@ -28,6 +28,7 @@ set devices {
     pullc       {sky130_fd_pr__nfet_01v8     2    1    1}
     level       {sky130_fd_pr__nfet_01v8_lvt 8    2    1}
     follower    {sky130_fd_pr__nfet_01v8_lvt 24   2    1}
+    native      {sky130_fd_pr__nfet_03v3_nvt 8    0.9  1}
     ninv        {sky130_fd_pr__nfet_01v8     0.42 0.15 1}
     steer       {sky130_fd_pr__nfet_01v8     0.42 1    1}
     nswitch     {sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1}
@@ -38,7 +39,8 @@ set devices {
     spanc       {sky130_fd_pr__pfet_01v8_lvt 2.6  1.25 1}
     secondc     {sky130_fd_pr__pfet_01v8_lvt 2.55 1.25 1}
     tenthc      {sky130_fd_pr__pfet_01v8_lvt 0.42 2.14 1}
-    refp        {sky130_fd_pr__pfet_01v8_lvt 3.95 4    1}
+    refp        {sky130_fd_pr__pfet_01v8_lvt 12   9.5  1}
+    refpb       {sky130_fd_pr__pfet_01v8_lvt 12   2    1}
     boost       {sky130_fd_pr__pfet_01v8_lvt 12   4    1}
     boostswitch {sky130_fd_pr__pfet_01v8     0.42 0.5  1}
     startload   {sky130_fd_pr__pfet_01v8_lvt 0.42 20   3}
@@ -118,7 +120,8 @@ set rows [list \
         sink {sink_cascode tenth_gate vss}  ncasc {v1 vbnc sink_cascode}
         pull {pull_cascode0 vbn vss}  pullc {unit_gate vbnc pull_cascode0}
         pullc {unit_gate vbnc pull_cascode1}  pull {pull_cascode1 vbn vss}
-        level {reference_gate reference_gate reference}  follower {vdd reference_gate unit_gate}
+        level {reference_gate reference_gate reference}  follower {follower_drain reference_gate unit_gate}
+        native {vdd reference_gate follower_drain}
     } \
     n2 1 {
         ninv {trim0_b trim0 vss}  ninv {trim0_on trim0_b vss}  steer {dac trim0_on trim0_drain}  steer {vdd trim0_b trim0_drain}
@@ -131,8 +134,11 @@ set rows [list \
     } \
     p1 -1 {
         prefc {dac vbpc pref_cascode}  spanc {span vbpc span_cascode}  secondc {second vbpc second_cascode}
-        tenthc {tenth_gate vbpc tenth_cascode}  refp {reference_gate vbp vdd}  boost {boost vbp vdd}
+        tenthc {tenth_gate vbpc tenth_cascode}  refp {refp_top vbp vdd}  boost {boost vbp vdd}
         boostswitch {reference_gate start_b boost}
+        refpb {reference_gate vbp refp_top}  refpb {reference_gate vbp refp_top}  refpb {reference_gate vbp refp_top}
+        refpb {reference_gate vbp refp_top}  refpb {reference_gate vbp refp_top}  refpb {reference_gate vbp refp_top}
+        refpb {reference_gate vbp refp_top}  refpb {reference_gate vbp refp_top}
     } \
     p2 1 [concat $dummy $S $P $S $P {second {second_cascode dac vdd}} $P $S $P $S $dummy] \
     p3 -1 [concat $dummy $P $S $P {tenth {tenth_cascode dac vdd}} $S $dummy $P $S $P $dummy] \

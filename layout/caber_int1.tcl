@@ -18,20 +18,22 @@ proc tap {well x y1 y2} {
 # alternate from a drain stripe on the left and a gate contact on every finger above and below.
 # Gates of 0.35 um and shorter get a lower contact only, because the m1 of an unused contact on them
 # is under the m1 area rule, so they sit in rows whose gates are wired downwards.
-# Each side of the mirror is two units, so its W is twice the width here.
+# Each side of the mirror is two four-finger units, eight fingers of W = 16 um.
 set devices {
     input   {sky130_fd_pr__pfet_01v8     10   2    11 {}}
     pdummy  {sky130_fd_pr__pfet_01v8     10   2    1  {}}
     tail    {sky130_fd_pr__pfet_01v8_lvt 15   4    1  {}}
     tailc   {sky130_fd_pr__pfet_01v8_lvt 15   1    1  {}}
-    mirror  {sky130_fd_pr__pfet_01v8_lvt 4    16   1  {}}
+    mirror  {sky130_fd_pr__pfet_01v8_lvt 16   1    4  {}}
     pcasc   {sky130_fd_pr__pfet_01v8_lvt 4    1    1  {}}
-    feed    {sky130_fd_pr__pfet_01v8_lvt 9.6  4    1  {}}
-    feedc   {sky130_fd_pr__pfet_01v8_lvt 9.6  1    1  {}}
+    feed    {sky130_fd_pr__pfet_01v8_lvt 13   4    1  {}}
+    feedc   {sky130_fd_pr__pfet_01v8_lvt 13   1    1  {}}
     preset  {sky130_fd_pr__pfet_01v8_lvt 4    0.35 1  {topc 0}}
     pinv    {sky130_fd_pr__pfet_01v8     0.84 0.15 1  {topc 0}}
     sink    {sky130_fd_pr__nfet_01v8     16   4    1  {}}
-    tailcap {sky130_fd_pr__nfet_01v8     16   14   1  {}}
+    follow  {sky130_fd_pr__nfet_03v3_nvt 10   0.5  10 {}}
+    fsink   {sky130_fd_pr__nfet_01v8     2    4    4  {}}
+    fsinkc  {sky130_fd_pr__nfet_01v8     2    1    8  {}}
     ncasc   {sky130_fd_pr__nfet_01v8     6    0.5  1  {}}
     select  {sky130_fd_pr__nfet_01v8     1    0.15 1  {topc 0}}
     nreset  {sky130_fd_pr__nfet_01v8_lvt 2    0.15 1  {topc 0}}
@@ -53,6 +55,7 @@ set resistors {
     long  {sky130_fd_pr__res_high_po_2p85 2    78.67}
     short {sky130_fd_pr__res_high_po_2p85 2    44.37}
     cas   {sky130_fd_pr__res_high_po_0p35 0.35 74.5}
+    mres  {sky130_fd_pr__res_high_po_0p35 0.35 62.5}
 }
 
 foreach {name spec} $resistors {
@@ -75,12 +78,14 @@ set strings {
     sinka {long sinksa vss 10}
     sinkb {long sinksb vss 10}
     cas   {cas ngate ncas 1}
+    mra   {mres vdd msrca 2}
+    mrb   {mres vdd msrcb 2}
 }
 
 # The sink strings are common centroid (A B B A five times), flanked by the replica's string and
 # the pair's source resistors, with a dummy stripe at each end.
 set stripes [list dummy srcn srcn ref ref ref ref ref \
-    {*}[lrepeat 5 sinka sinkb sinkb sinka] ref ref ref ref ref srcp srcp dummy cas]
+    {*}[lrepeat 5 sinka sinkb sinkb sinka] ref ref ref ref ref srcp srcp dummy cas mra mrb mrb mra]
 
 proc node {string index} {
     global strings
@@ -99,19 +104,19 @@ proc node {string index} {
 # fed by stubs falling from the row above, so that no two stubs ever overlap. The resistors' lower
 # ends share c0u and their upper ends c4l with the rows, beside them.
 set channels {
-    c0u 1.0   {vdd calb cal vss rst_int ncas tail srcn srcp sinksa sinksb refsrc ngate}
-    c1l 28.4  {inp bl ref inn vss calb rstb v1 vrst mira folda foldb}
-    c1u 38.4  {folda foldb sinksa sinksb ngate refsrc vss}
-    c2l 62.0  {ngate vss tail}
+    c0u 1.0   {vdd calb cal vss rst_int ncas tail srcn srcp sinksa sinksb refsrc ngate vbn vbnc msrca msrcb}
+    c1l 28.4  {inp bl ref inn vss calb rstb v1 vrst mira folda foldb mgate fsinkc}
+    c1u 39.6  {folda foldb sinksa sinksb ngate refsrc vss vdd mgate}
+    c2l 62.0  {ngate vss mira}
     c2u 64.8  {folda foldb srcn srcp vdd}
     c3l 80.6  {inn inp vdd}
-    c3u 83.4  {vbp vbpc vdd mira rstb cal rst_int vbn vbnc}
-    c4l 107.4 {v1 vss tailc vdd tail srca srcb mira refc ncas vrst calb rstb}
+    c3u 83.4  {vbp vbpc vdd mgate rstb cal rst_int vbn vbnc}
+    c4l 107.4 {v1 vss tailc vdd tail srca srcb mira refc ncas vrst calb rstb msrca msrcb}
 }
 
 # inner nodes of the strings
 array set inner {c0u {} c4l {}}
-foreach string {srcn srcp ref sinka sinkb} {
+foreach string {srcn srcp ref sinka sinkb mra mrb} {
     set count [lindex [dict get $strings $string] 3]
     for {set index 1} {$index < $count} {incr index} {
         lappend inner([expr {$index % 2 ? "c4l" : "c0u"}]) [node $string $index]
@@ -132,33 +137,32 @@ foreach {channel base nets} $channels {
 
 # Rows: centre height, the channels that gates and S/D stripes reach, then units as cell and drain, gate, source.
 # "tap NET" puts a substrate or well tap beside the last unit, tied to its source stripe where that
-# is on NET, and "space" parts the n-wells. The input pair sits in four wells on its own sources (A B B A, 11 fingers each), and
+# is on NET, and "space" parts the n-wells or clears the native follower. The input pair (A B B A, 11 fingers each) sits in one well on vdd, and
 # the sinks with the replica (R A B B A R), the mirror and its cascodes (A B B A) are common centroid,
 # all between dummies. The tail and its cascode stay whole, because the kit's models give narrower
 # fingers a different threshold.
 set rows {
     n1 24.2 c0u c1l {
         select {inp calb bl}  select {inp cal ref}  select {inn vdd vss}  select {inn vss vss}  tap vss
-        ninv {calb cal vss}  ninv {rstb rst_int vss}  tap vss  nreset {v1 rst_int vrst}
-        ncasc {mira ncas folda}  ncasc {v1 ncas foldb}
+        ninv {calb cal vss}  ninv {rstb rst_int vss}  tap vss  nreset {v1 rst_int vrst}  tap vss
+        ncasc {mira ncas folda}  ncasc {v1 ncas foldb}  tap vss
+        fsinkc {mgate vbnc fsinkc}  tap vss  fsink {fsinkc vbn vss}  tap vss  fsink {fsinkc vbn vss}  tap vss
     }
     n2 52.5 c2l c1u {
         sink {vss vss vss}  tap vss
         sink {ngate ngate refsrc}  sink {folda ngate sinksa}  sink {foldb ngate sinksb}  tap vss
         sink {foldb ngate sinksb}  sink {folda ngate sinksa}  sink {ngate ngate refsrc}
-        sink {vss vss vss}  tap vss  tailcap {vss tail vss}  tap vss  tailcap {vss tail vss}  tap vss
+        sink {vss vss vss}  tap vss  space 2.0  follow {vdd mira mgate}  space 2.0  tap vss
     }
     p1 74.2 c3l c2u {
-        pdummy {vdd vdd vdd}  tap vdd  space 1.4
-        tap srcn  input {folda inn srcn}  tap srcn  space 1.4
-        tap srcp  input {foldb inp srcp}  tap srcp  input {foldb inp srcp}  tap srcp  space 1.4
-        tap srcn  input {folda inn srcn}  tap srcn  space 1.4
         pdummy {vdd vdd vdd}  tap vdd
+        input {folda inn srcn}  tap vdd  input {foldb inp srcp}  tap vdd  input {foldb inp srcp}  tap vdd
+        input {folda inn srcn}  tap vdd  pdummy {vdd vdd vdd}  tap vdd
     }
     p2 98.5 c3u c4l {
         tail {tailc vbp vdd}  tap vdd  tailc {tail vbpc tailc}
-        mirror {vdd vdd vdd}  tap vdd  mirror {srca mira vdd}  tap vdd  mirror {srcb mira vdd}  tap vdd
-        mirror {srcb mira vdd}  tap vdd  mirror {srca mira vdd}  tap vdd  mirror {vdd vdd vdd}  tap vdd
+        mirror {vdd vdd vdd}  tap vdd  mirror {srca mgate msrca}  tap vdd  mirror {srcb mgate msrcb}  tap vdd
+        mirror {srcb mgate msrcb}  tap vdd  mirror {srca mgate msrca}  tap vdd  mirror {vdd vdd vdd}  tap vdd
         pcasc {vdd vdd vdd}  pcasc {mira vbpc srca}  pcasc {v1 vbpc srcb}
         pcasc {v1 vbpc srcb}  pcasc {mira vbpc srca}  pcasc {vdd vdd vdd}
         feed {refc vbp vdd}  tap vdd  feedc {ncas vbpc refc}
@@ -166,7 +170,7 @@ set rows {
     }
 }
 
-set left 11.0
+set left 13.4
 set gap 0.8
 array set reach {}
 
@@ -264,12 +268,12 @@ foreach {row height gate_channel stripe_channel units} $rows {
 # also reach the resistors stand between the rows and the resistors instead.
 set trunks {}
 set x 0.5
-foreach net {vss vdd folda foldb mira v1 vrst rstb rst_int cal calb inp inn} {
+foreach net {vss vdd folda foldb mira mgate vbn vbnc v1 vrst rstb rst_int cal calb inp inn} {
     dict set trunks $net $x
     set x [expr {$x + 0.8}]
 }
 set x [expr {$right + 1.0}]
-foreach net {ncas ngate tail srcn srcp sinksa sinksb refsrc} {
+foreach net {ncas ngate tail srcn srcp sinksa sinksb refsrc msrca msrcb} {
     dict set trunks $net $x
     set x [expr {$x + 0.8}]
 }
@@ -323,7 +327,41 @@ lappend reach(c4l,v1) $strap
 via3 $strap $level
 rect m4 [expr {$strap - 0.2}] [expr {$level - 0.2}] [expr {$cap_x - 10.0}] [expr {$level + 0.2}]
 
-# vbn and vbnc are ports with nothing on them, so each gets a short track for its label
+# Source capacitors in a column of their own, srcn's below srcp's, bottom plates on tail
+# The tail reaches both bottom plates up their middle, and each top plate takes an m4
+# strap from its track in c0u, run up the left of the column clear of the other capacitor.
+set side 36.0
+set column [expr {$cap_x + 11.2 + 8.0 + $side / 2.0}]
+load caber_int1_source_cap
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    [list w $side l $side nx 1 ny 1]]
+load caber_int1
+set lowest [expr {[tcl::mathfunc::max {*}[dict values [dict get $tracks c0u]]] + 2.5 + $side / 2.0}]
+set tail_y [dict get [dict get $tracks c0u] tail]
+set centres {}
+foreach {net offset} {srcn 2.5 srcp 4.0} {
+    set centre [expr {$lowest + [llength $centres] * ($side + 4.0)}]
+    lappend centres $centre
+    box values [grid $column]um [grid $centre]um [grid $column]um [grid $centre]um
+    getcell caber_int1_source_cap child 0 0
+    set strap [expr {$column - $side / 2.0 - $offset}]
+    set level [dict get [dict get $tracks c0u] $net]
+    lappend reach(c0u,$net) $strap
+    via3 $strap $level
+    rect m4 [expr {$strap - 0.2}] [expr {$level - 0.2}] [expr {$strap + 0.2}] [expr {$centre + 0.2}]
+    rect m4 [expr {$strap - 0.2}] [expr {$centre - 0.2}] [expr {$column - $side / 2.0 + 2.0}] [expr {$centre + 0.2}]
+}
+# An m3 riser joins the tail's via below the column to both bottom plates, which must not see a via
+# under the capacitor itself.
+set foot [expr {$lowest - $side / 2.0 - 2.0}]
+lappend reach(c0u,tail) $column
+via2 $column $tail_y
+rect m2 [expr {$column - 0.15}] [expr {$tail_y - 0.2}] [expr {$column + 0.15}] [expr {$foot + 0.2}]
+via2 $column $foot
+rect m3 [expr {$column - 1.0}] [expr {$foot - 0.2}] [expr {$column + 1.0}] [expr {[lindex $centres end] - $side / 2.0 + 0.5}]
+
+# vbn and vbnc reach the rows only through their trunks, so each gets a short track for its label
 foreach net {vbn vbnc} {
     lappend reach(c3u,$net) $left [expr {$left + 2.0}]
 }

@@ -4,56 +4,30 @@ Run by signoff once for each corner, with the corner's header and the cells' net
 """
 
 import concurrent.futures
-import json
 import os
 import pathlib
 import sys
 import time
-import tomllib
 
 import numpy as np
 
-from . import blocks, decisions, ngspice, transfer
+from . import corner, decisions, ngspice, transfer
 from .blocks import preamble
-from .loop import LoopModel
+from .corner import LEVELS_MV, REFERENCE_MV
 from .static import TARGET
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "spice" / "caber_channel.spice"
-LEVELS_MV = [0.0, 5.0, 10.0, 15.0, 20.0]
-REFERENCE_MV = 16.0
 PERIOD = 10e-9
 FIRST_RISE = 2e-9
 RESET_CYCLES = 8
 SETTLE_CYCLES = 100
 SENSE_CYCLES = 160
-CONFIGURATION = ROOT / "signoff" / "caber_read.toml"
-OFFSET_ROW = "int1_offset_3sigma"
 INL_SENSES = 16
 HISTOGRAM_SENSES = 64
 SEEDS = {"inl": 1601, "histograms": 6402}
-# transistor senses run side by side, each ngspice on one thread
-PARALLEL_DECKS = 5
-
-
-def offset_budget_mv(configuration=CONFIGURATION):
-    """The int1 offset that the trim must absorb: the limit of the row on int1's offset."""
-    with open(configuration, "rb") as file:
-        rows = tomllib.load(file).get("spec", [])
-    limits = [row["max"] for row in rows if row.get("name") == OFFSET_ROW and "max" in row]
-    if len(limits) != 1:
-        raise RuntimeError(f"{configuration} has no single row {OFFSET_ROW} with a max")
-    return float(limits[0])
-
-
-def spare_codes(model, offset_mv):
-    """Codes left at the nearer end of 0 to 31 after searching the reference with int1's
-    offset at +offset_mv and at -offset_mv, the fewer of the two."""
-    spare = []
-    for shift in (offset_mv, -offset_mv):
-        code, _ = model.search(REFERENCE_MV + shift)
-        spare.append(min(code, 31 - code))
-    return min(spare)
+# transistor senses run side by side, each ngspice on one thread; a shared machine can set fewer
+PARALLEL_DECKS = int(os.environ.get("MODEL_PARALLEL_DECKS", "2"))
 
 
 def pwl(points):
@@ -98,7 +72,7 @@ def sense_deck(senses, supply, name):
         begin += (hold - RESET_CYCLES + SENSE_CYCLES) * PERIOD
     stop = begin
     sources = "\n".join(f"V{key}_drive {key}_drive 0 {pwl(points)}" for key, points in waves.items())
-    return preamble(f"transistor senses {name}") + f"""
+    return preamble(f"transistor senses {name}", source_stepping=False) + f"""
 .include {CHANNEL}
 .options klu
 Vdd vdd 0 {{vdd}}
@@ -154,6 +128,13 @@ def simulate_apart(senses, supply, folder, names):
     return counts, min(result[1] for result in results), first_high
 
 
+def reference_sense(supply, folder, code):
+    """The reference sensed on transistors at one code; returns the code and its count."""
+    counts, _, _ = simulate([(1, REFERENCE_MV, code)], supply, folder, f"reference_code{code}")
+    print(f"reference_count_code{code} = {counts[0]}")
+    return code, counts[0]
+
+
 def level_sense_name(level_mv):
     return f"level_{level_mv:g}mv"
 
@@ -172,40 +153,34 @@ def stretch_rows(loop, code):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    budget = offset_budget_mv()
-    parameters, static, block_figures = blocks.run(folder, supply)
-    (folder / "model_parameters.json").write_text(json.dumps(parameters.as_dict(), indent=1))
-    for name, value in block_figures.items():
-        print(f"{name} = {value:.2f}")
-    loop = LoopModel(parameters)
+    loop, static = corner.prepare(folder, supply)
 
     model_code, model_reference = loop.search(REFERENCE_MV)
     static_code, _ = static.search(REFERENCE_MV)
     print(f"model_code = {model_code}")
     print(f"model_ref_count = {model_reference}")
     print(f"static_model_code = {static_code}")
-    print(f"spare_codes = {spare_codes(loop, budget)}")
 
-    # reference at the model's code and both neighbours, the closest kept
-    codes = [code for code in (model_code - 1, model_code, model_code + 1) if 0 <= code <= 31]
-    counts, _, _ = simulate_apart([(1, REFERENCE_MV, code) for code in codes], supply, folder,
-                                  [f"reference_code{code}" for code in codes])
-    distance = [abs(count - TARGET) for count in counts]
-    best = min(range(len(codes)), key=lambda index: (distance[index], codes[index] != model_code))
-    code = codes[best]
+    # reference at the model's code, then at the neighbour towards 74 unless the count is 74;
+    # the closer kept, the model's code on a tie. A higher code feeds more Ispan and counts less.
+    code, count = reference_sense(supply, folder, model_code)
+    if count != TARGET:
+        neighbour = model_code + 1 if count > TARGET else model_code - 1
+        if 0 <= neighbour <= 31:
+            other = reference_sense(supply, folder, neighbour)
+            if abs(other[1] - TARGET) < abs(count - TARGET):
+                code, count = other
     print(f"kept_code = {code}")
-    print(f"ref_count = {counts[best]}")
+    print(f"ref_count = {count}")
 
     # five levels at the kept code
     measured, margin, first_high = simulate_apart([(0, level, code) for level in LEVELS_MV], supply, folder,
                                                   [level_sense_name(level) for level in LEVELS_MV])
     print(f"first_high_ns = {first_high[LEVELS_MV.index(0.0)] * 1e9:.1f}")
-    modelled, model_first_high = loop.senses(LEVELS_MV, code)
-    print(f"model_first_high_ns = {model_first_high[LEVELS_MV.index(0.0)] * 1e9:.1f}")
+    modelled = corner.print_transfer(loop, code)
     statics = [float(static.count(level, code)) for level in LEVELS_MV]
-    for level, count, expected, balance in zip(LEVELS_MV, measured, modelled, statics):
+    for level, count, balance in zip(LEVELS_MV, measured, statics):
         print(f"count_{level:g}mv = {count}")
-        print(f"model_count_{level:g}mv = {expected}")
         print(f"static_count_{level:g}mv = {balance:.2f}")
     print(f"fit_error_counts = {transfer.fit_error(LEVELS_MV, measured):.3f}")
     print(f"reversals = {transfer.reversals(LEVELS_MV, measured)}")

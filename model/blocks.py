@@ -7,8 +7,8 @@ import pathlib
 import numpy as np
 
 from . import ngspice
-from .loop import LoopParameters
-from .static import StaticModel
+from .loop import LoopParameters, int1_model_fu_hz
+from .static import DECISIONS, TARGET, StaticModel
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -17,18 +17,28 @@ SWING_INPUT_MV = 10.0
 # a driven output is within its swing while its current stays within this share of its value at vcm
 SWING_TOLERANCE = 0.05
 SWING_STEP_MV = 10.0
+# the swing is read where the output's current has left its value by 5 %, so shorter holds do
+SWING_HOLD_S = 0.3e-6
 NOISE_BAND_HZ = (1e3, 1e6)
 # the flicker part is fitted where the density still falls
 FLICKER_FIT_HZ = (1e3, 1e5)
-CAPACITANCE_HZ = 10e6
+# the model's noise is int1's in both feedback states, weighted by the time q is high at the reference
+REFERENCE_DUTY = TARGET / DECISIONS
+CAPACITANCE_HZ = 1e6
 RELEASE_NS = 50.0
 # the levels are read after the reset switches' charge has settled, before the first clock edge
 AFTER_RELEASE_NS = 4.0
 RESET_CODE = 13
 
 
-def preamble(title):
-    return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", ""])
+def preamble(title, source_stepping=True):
+    """A deck's title and includes. With source_stepping, its operating points go from Newton's
+    iteration straight to source stepping, as in the block benches: the bias's beta multiplier
+    leaves Newton unconverged, and gmin stepping took two to five times as long."""
+    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    if source_stepping:
+        lines.append(".options gminsteps=0")
+    return "\n".join(lines + [""])
 
 
 def project_deck(name):
@@ -50,49 +60,122 @@ def sweep_points(sweep):
     return np.arange(start, stop + step / 2, step)
 
 
-def int1_deck(supply):
-    start, stop, step = INT1_SWEEP_MV
-    return preamble("int1 large-signal current and swing") + f"""
-Vdd vdd 0 {{vdd}}
-xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
-Vin bl 0 0
-Vref ref 0 16m
-Vcal cal 0 0
-Vreset rst_int 0 0
-* v1 held at vcm plus a shift, and pulled is the current int1 draws out of v1 there
-Vshift shift 0 0
-Ehold v1 shift vcm 0 1
-xint1 vdd 0 bl ref cal rst_int vdump v1 vbp vbpc vbn vbnc caber_int1
-.control
-dc Vin {start}m {stop}m {step}m
-let pulled = -i(ehold) * 1e9
-wrdata int1_current.txt pulled
-alter Vin dc = {SWING_INPUT_MV}m
-dc Vshift {-supply / 2:g} {supply / 2:g} {SWING_STEP_MV:g}m
-let pulled = -i(ehold) * 1e9
-wrdata int1_swing.txt pulled
+# The sweeps run as a transient over a staircase, one step a level, and each level is read at the
+# end of its hold. signoff runs ngspice in HSPICE compatibility, where a dc sweep solves every
+# point from scratch, with gmin stepping where the bias's loops don't converge at once; a
+# transient solves each step from the last, over 40 times faster. A hold is three times the
+# slowest settling inside int1 (its 2.6 pF source capacitors on about 120 kohm).
+STAIR_HOLD_S = 1e-6
+STAIR_RAMP_S = 10e-9
+
+
+def staircase(levels, hold=STAIR_HOLD_S, ramp=STAIR_RAMP_S):
+    """A pwl source that starts at the first level and steps through the others, a ramp and a
+    hold each; hold is one time or one for each level. Returns the pwl text, the time at the
+    end of each level's hold, and the end."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 2 or not np.all(np.isfinite(levels)):
+        raise ValueError("a staircase needs at least two levels that are numbers")
+    holds = np.broadcast_to(np.asarray(hold, dtype=float), levels.shape)
+    if not (np.all(holds > 0) and ramp > 0):
+        raise ValueError("a staircase needs positive holds and ramp")
+    points = [(0.0, levels[0]), (holds[0], levels[0])]
+    for level, length in zip(levels[1:], holds[1:]):
+        start = points[-1][0]
+        points += [(start + ramp, level), (start + ramp + length, level)]
+    ends = np.array([time for time, _ in points[1::2]])
+    text = " ".join(f"{time:.9g} {level:.9g}" for time, level in points)
+    return f"pwl({text})", ends, points[-1][0]
+
+
+def read_staircase(path, ends, what):
+    """The one vector a staircase deck wrote, read at the end of each hold; a missing, short or
+    garbled file fails."""
+    time, (values,) = ngspice.table(path, 1)
+    if time.size < ends.size or not (np.all(np.isfinite(values)) and np.all(np.diff(time) > 0)):
+        raise RuntimeError(f"the {what} in {path} holds no usable transient")
+    if time[0] > ends[0] or time[-1] < ends[-1] * (1 - 1e-9):
+        raise RuntimeError(f"the {what} in {path} does not span its staircase")
+    return np.interp(ends, time, values)
+
+
+def staircase_tran(end, ends):
+    """A transient over a whole staircase and a ramp's time beyond, so that the last hold's end
+    lies inside it, its steps no longer than a tenth of the shortest hold."""
+    shortest = float(np.min(np.diff(np.concatenate([[0.0], ends]))))
+    # Gear's integration: the trapezoidal rule rings in the current of a source that holds a
+    # node, as the steps grow through a hold (5 % in the feedback's current 2 us after a code step)
+    return (f"option method=gear\n"
+            f"tran {STAIR_RAMP_S:g} {end + STAIR_RAMP_S:.9g} 0 {min(STAIR_HOLD_S, shortest) / 10:.3g}")
+
+
+def held_current_control(end, ends, name, sign, path):
+    """The control section of a staircase deck that writes the current of Ehold, the source that
+    holds an output, as the vector name in nA (sign "-" for the current out of the output)."""
+    return f"""save i(ehold)
+{staircase_tran(end, ends)}
+let {name} = {sign}i(ehold) * 1e9
+wrdata {path} {name}
 .endc
 .end
 """
 
 
+def int1_current_deck(supply):
+    """int1's current out of v1 against its input, v1 held at vcm; writes int1_current.txt."""
+    pwl, ends, end = staircase(sweep_points(INT1_SWEEP_MV) * 1e-3)
+    return preamble("int1 large-signal current") + f"""
+Vdd vdd 0 {{vdd}}
+xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
+Vin bl 0 {pwl}
+Vref ref 0 16m
+Vcal cal 0 0
+Vreset rst_int 0 0
+* v1 held at vcm, and pulled is the current int1 draws out of v1 there
+Ehold v1 0 vcm 0 1
+xint1 vdd 0 bl ref cal rst_int vdump v1 vbp vbpc vbn vbnc caber_int1
+.control
+{held_current_control(end, ends, "pulled", "-", "int1_current.txt")}""", ends
+
+
+def swing_shifts(supply):
+    """Shifts of an output from vcm for the swing sweeps, rail to rail (V)."""
+    return sweep_points((-supply / 2 * 1e3, supply / 2 * 1e3, SWING_STEP_MV)) * 1e-3
+
+
+def int1_swing_deck(supply):
+    """int1's current out of v1 at a fixed input with v1 stepped from rail to rail about vcm;
+    writes int1_swing.txt."""
+    pwl, ends, end = staircase(swing_shifts(supply), hold=SWING_HOLD_S)
+    return preamble("int1 swing") + f"""
+Vdd vdd 0 {{vdd}}
+xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
+Vin bl 0 {SWING_INPUT_MV}m
+Vref ref 0 16m
+Vcal cal 0 0
+Vreset rst_int 0 0
+Vshift shift 0 {pwl}
+Ehold v1 shift vcm 0 1
+xint1 vdd 0 bl ref cal rst_int vdump v1 vbp vbpc vbn vbnc caber_int1
+.control
+{held_current_control(end, ends, "pulled", "-", "int1_swing.txt")}""", ends
+
+
 def int2_deck(supply):
+    """int2's current into v2 at a fixed input with v2 stepped from rail to rail about vcm;
+    writes int2_swing.txt."""
+    pwl, ends, end = staircase(swing_shifts(supply), hold=SWING_HOLD_S)
     return preamble("int2 swing") + f"""
 Vdd vdd 0 {{vdd}}
 xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
 Vreset rst_int 0 0
 Vin input 0 {SWING_INPUT_MV}m
 Ev1 v1 input vcm 0 1
-Vshift shift 0 0
+Vshift shift 0 {pwl}
 Ehold v2 shift vcm 0 1
 xint2 vdd 0 v1 vcm vdump rst_int v2 vbp vbpc vbn vbnc caber_int2
 .control
-dc Vshift {-supply / 2:g} {supply / 2:g} {SWING_STEP_MV:g}m
-let pushed = i(ehold) * 1e9
-wrdata int2_swing.txt pushed
-.endc
-.end
-"""
+{held_current_control(end, ends, "pushed", "", "int2_swing.txt")}""", ends
 
 
 def capacitance_deck(bench, node, probe):
@@ -113,44 +196,75 @@ echo "cap_phase_deg = $&phase"
 """
 
 
-def noise_deck():
+def noise_deck(supply):
+    """int1's input noise in int1_ac's circuit with q low, then with q high, which lets
+    Ispan into v1. Each noise run makes a spectrum plot and a total plot, in turn."""
     start, stop = NOISE_BAND_HZ
     return circuit_of("int1_ac") + f""".control
 noise v(v1) vin dec 20 {start:g} {stop:g} 1
+let total_uv = inoise_total * 1e6
+echo "noise_low_uv = $&total_uv"
 setplot noise1
-wrdata int1_noise.txt inoise_spectrum
+wrdata int1_noise_low.txt inoise_spectrum
+alter Vq dc = {supply:g}
+alter Vqb dc = 0
+noise v(v1) vin dec 20 {start:g} {stop:g} 1
+let total_uv = inoise_total * 1e6
+echo "noise_high_uv = $&total_uv"
+setplot noise3
+wrdata int1_noise_high.txt inoise_spectrum
 .endc
 .end
 """
 
 
+def phase_deck(frequency_hz):
+    """int1's gain and phase from bl to v1 at one frequency, in int1_ac's circuit."""
+    return circuit_of("int1_ac") + f""".control
+ac lin 1 {frequency_hz:.6g} {frequency_hz:.6g}
+let gain = mag(v(v1) / v(bl))
+let phase = cph(-v(v1) / v(bl)) * 180 / pi
+echo "lag_gain = $&gain"
+echo "lag_phase_deg = $&phase"
+.endc
+.end
+"""
+
+
+# Each code is held 4 us with q high, where I2 is within 0.04 % of its final value after a step
+# from the code below; q low steers the same currents to vdump and is held 0.5 us. At tt the
+# currents came within 0.06 nA of an operating point at each code.
+CODE_HOLD_S = 4e-6
+STATE_HOLD_S = 0.5e-6
+
+
 def feedback_deck(supply):
+    """The feedback's currents into v1 and v2 at every code with q high, then low, from one
+    transient over a staircase of codes; each is printed as fb_high13 = nA and the like."""
+    states = [(code, high) for code in range(32) for high in (1, 0)]
+    holds = [CODE_HOLD_S if high else STATE_HOLD_S for _, high in states]
+    sources = []
+    for bit in range(5):
+        pwl, ends, end = staircase([(code >> bit & 1) * supply for code, _ in states], holds)
+        sources.append(f"Vt{bit} trim{bit} 0 {pwl}")
+    pwl, ends, end = staircase([high * supply for _, high in states], holds)
+    sources.append(f"Vq q 0 {pwl}")
+    pwl, ends, end = staircase([(1 - high) * supply for _, high in states], holds)
+    sources.append(f"Vqb qb 0 {pwl}")
     lines = [preamble("feedback currents at every code"), """
 Vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
 Ev1 v1 0 vcm 0 1
-Ev2 v2 0 vcm 0 1
-Vq q 0 {vdd}
-Vqb qb 0 0
-Vt0 trim0 0 0
-Vt1 trim1 0 0
-Vt2 trim2 0 0
-Vt3 trim3 0 0
-Vt4 trim4 0 0
-xfeedback vdd 0 v1 v2 vdump q qb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc caber_feedback
-.control"""]
-    for code in range(32):
-        for bit in range(5):
-            lines.append(f"alter Vt{bit} dc = {(code >> bit & 1) * supply:g}")
-        for state, high in (("high", 1), ("low", 0)):
-            lines.append(f"alter Vq dc = {high * supply:g}")
-            lines.append(f"alter Vqb dc = {(1 - high) * supply:g}")
-            lines.append("op")
-            # currents into v1 and v2 from the feedback, positive in
-            lines.append("let into = i(ev1) * 1e9")
-            lines.append(f'echo "fb_{state}{code} = $&into"')
-            lines.append("let into = i(ev2) * 1e9")
-            lines.append(f'echo "second_{state}{code} = $&into"')
+Ev2 v2 0 vcm 0 1"""] + sources + ["""xfeedback vdd 0 v1 v2 vdump q qb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc caber_feedback
+.control
+save i(ev1) i(ev2)""", staircase_tran(end, ends)]
+    for (code, high), time in zip(states, ends):
+        state = "high" if high else "low"
+        # currents into v1 and v2 from the feedback, positive in
+        for source, name in (("ev1", "fb"), ("ev2", "second")):
+            lines.append(f"meas tran into find i({source}) at={time:.9g}")
+            lines.append("let into = into * 1e9")
+            lines.append(f'echo "{name}_{state}{code} = $&into"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -243,6 +357,24 @@ def split_noise(frequency_hz, density_v_per_rthz, total_v, band_hz=NOISE_BAND_HZ
     return float(white), flicker
 
 
+def duty_noise(low_density, high_density, low_total, high_total, duty=REFERENCE_DUTY):
+    """Density and total of int1's input noise over a sense whose q is high a share duty of
+    the time: each state's noise power weighted by its time. Densities in V/sqrt(Hz) at the
+    same frequencies, totals in V."""
+    low, high = np.asarray(low_density, dtype=float), np.asarray(high_density, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 2:
+        raise ValueError("both noise spectra need a density at each of the same frequencies")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high)) and np.all(low > 0) and np.all(high > 0)):
+        raise ValueError("noise density must be a positive number everywhere")
+    if not all(np.isfinite(total) and total > 0 for total in (low_total, high_total)):
+        raise ValueError("the noise totals must be positive numbers")
+    if not 0 <= duty <= 1:
+        raise ValueError("the duty must lie between 0 and 1")
+    density = np.sqrt(duty * high ** 2 + (1 - duty) * low ** 2)
+    total = float(np.sqrt(duty * high_total ** 2 + (1 - duty) * low_total ** 2))
+    return density, total
+
+
 def band_rms(white, flicker, band_hz=NOISE_BAND_HZ):
     """rms of S0 + K/f over a band, in V."""
     low, high = band_hz
@@ -257,17 +389,20 @@ def run(folder, supply):
     pool = concurrent.futures.ThreadPoolExecutor(1)
     comparator_run = pool.submit(ngspice.run, project_deck("comparator"), folder, "comparator")
 
-    ngspice.run(int1_deck(supply), folder, "int1_blocks")
+    deck, ends = int1_current_deck(supply)
+    ngspice.run(deck, folder, "int1_current")
     input_mv = sweep_points(INT1_SWEEP_MV)
-    pulled = _column(folder / "int1_current.txt", input_mv.size, "int1 sweep")
-    shift = sweep_points((-supply / 2 * 1e3, supply / 2 * 1e3, SWING_STEP_MV)) * 1e-3
-    int1_swing = swing_limits(shift, _column(folder / "int1_swing.txt", shift.size, "int1 swing"))
+    pulled = read_staircase(folder / "int1_current.txt", ends, "int1 sweep")
+    shift = swing_shifts(supply)
+    deck, ends = int1_swing_deck(supply)
+    ngspice.run(deck, folder, "int1_swing")
+    int1_swing = swing_limits(shift, read_staircase(folder / "int1_swing.txt", ends, "int1 swing"))
 
-    ngspice.run(int2_deck(supply), folder, "int2_blocks")
-    int2_swing = swing_limits(shift, _column(folder / "int2_swing.txt", shift.size, "int2 swing"))
+    deck, ends = int2_deck(supply)
+    ngspice.run(deck, folder, "int2_swing")
+    int2_swing = swing_limits(shift, read_staircase(folder / "int2_swing.txt", ends, "int2 swing"))
 
-    int1 = ngspice.figures(ngspice.run(project_deck("int1_ac"), folder, "int1_ac"),
-                           ["gain_db", "fu_mhz", "pm_deg", "noise_uv"])
+    int1 = ngspice.figures(ngspice.run(project_deck("int1_ac"), folder, "int1_ac"), ["gain_db", "fu_mhz", "pm_deg"])
     int2 = ngspice.figures(ngspice.run(project_deck("int2_ac"), folder, "int2_ac"), ["gain_db", "fu_mhz", "pm_deg"])
 
     capacitance = {}
@@ -281,9 +416,16 @@ def run(folder, supply):
                                f"(phase {found['cap_phase_deg']:.1f} degrees)")
         capacitance[name] = found["cap_pf"]
 
-    ngspice.run(noise_deck(), folder, "int1_noise")
-    frequency, (density,) = ngspice.table(folder / "int1_noise.txt", 1)
-    white, flicker = split_noise(frequency, density, int1["noise_uv"] * 1e-6)
+    model_fu_hz = int1_model_fu_hz(input_mv, pulled, capacitance["int1"])
+    lag = ngspice.figures(ngspice.run(phase_deck(model_fu_hz), folder, "int1_phase"), ["lag_gain", "lag_phase_deg"])
+
+    noise = ngspice.figures(ngspice.run(noise_deck(supply), folder, "int1_noise"), ["noise_low_uv", "noise_high_uv"])
+    frequency, (low_density,) = ngspice.table(folder / "int1_noise_low.txt", 1)
+    high_frequency, (high_density,) = ngspice.table(folder / "int1_noise_high.txt", 1)
+    if not np.array_equal(frequency, high_frequency):
+        raise RuntimeError("int1's two noise runs gave different frequencies")
+    density, total = duty_noise(low_density, high_density, noise["noise_low_uv"] * 1e-6, noise["noise_high_uv"] * 1e-6)
+    white, flicker = split_noise(frequency, density, total)
 
     expected = [f"{state}{code}" for code in range(32) for state in ("high", "low")]
     text = ngspice.run(feedback_deck(supply), folder, "feedback_codes")
@@ -298,21 +440,21 @@ def run(folder, supply):
     pool.shutdown()
 
     parameters = LoopParameters(
-        input_mv=input_mv, int1_na=pulled, int1_gain_db=int1["gain_db"], int1_fu_mhz=int1["fu_mhz"],
-        int1_pm_deg=int1["pm_deg"], int1_swing_mv=int1_swing, int1_cap_pf=capacitance["int1"],
+        input_mv=input_mv, int1_na=pulled, int1_gain_db=int1["gain_db"], int1_model_fu_mhz=model_fu_hz * 1e-6,
+        int1_model_pm_deg=180 + lag["lag_phase_deg"], int1_swing_mv=int1_swing, int1_cap_pf=capacitance["int1"],
         int2_cap_pf=capacitance["int2"], int2_gain_db=int2["gain_db"],
         int2_fu_mhz=int2["fu_mhz"], int2_pm_deg=int2["pm_deg"], int2_swing_mv=int2_swing,
         reset_v1_mv=reset["v1"], reset_v2_mv=reset["v2"], comparator_offset_mv=comparator["offset_mv"],
         comparator_hysteresis_mv=comparator["hysteresis_mv"], comparator_delay_ns=comparator["delay_ns"],
         ispan_na=ispan, isink_na=isink, i2_na=i2, thermal_v2_per_hz=white, flicker_v2=flicker)
-    figures["int1_noise_uv"] = int1["noise_uv"]
+    figures["int1_noise_low_uv"] = noise["noise_low_uv"]
+    figures["int1_noise_high_uv"] = noise["noise_high_uv"]
+    figures["model_noise_uv"] = total * 1e6
+    figures["int1_ac_fu_mhz"] = int1["fu_mhz"]
+    figures["int1_model_fu_mhz"] = model_fu_hz * 1e-6
+    figures["int1_model_pm_deg"] = 180 + lag["lag_phase_deg"]
+    # an integrator of gm1 on C1 has a gain of exactly 1 there
+    figures["int1_gain_at_model_fu"] = lag["lag_gain"]
     figures["model_thermal_uv"] = band_rms(white, 0.0) * 1e6
     figures["model_flicker_uv"] = band_rms(0.0, flicker) * 1e6
     return parameters, StaticModel(input_mv, pulled, ispan, isink), figures
-
-
-def _column(path, points, what):
-    _, (values,) = ngspice.table(path, 1)
-    if values.size != points:
-        raise RuntimeError(f"the {what} gave {values.size} points, not {points}")
-    return values

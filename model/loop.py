@@ -27,8 +27,8 @@ class LoopParameters:
     input_mv: np.ndarray          # int1 sweep inputs
     int1_na: np.ndarray           # current int1 pulls out of v1 at each input, v1 at vcm
     int1_gain_db: float
-    int1_fu_mhz: float
-    int1_pm_deg: float
+    int1_model_fu_mhz: float      # gm1/(2 pi C1), where the model's int1 crosses unity gain
+    int1_model_pm_deg: float      # 180 degrees plus int1's phase at that frequency
     int1_swing_mv: tuple          # lowest and highest v1 that int1 drives
     int1_cap_pf: float            # all the capacitance on v1
     int2_cap_pf: float
@@ -63,13 +63,13 @@ class LoopParameters:
             values = np.asarray(getattr(self, field.name), dtype=float)
             if not np.all(np.isfinite(values)):
                 raise ValueError(f"{field.name} is not a number")
-        positive = ("int1_fu_mhz", "int2_fu_mhz", "int1_cap_pf", "int2_cap_pf", "comparator_delay_ns")
+        positive = ("int1_model_fu_mhz", "int2_fu_mhz", "int1_cap_pf", "int2_cap_pf", "comparator_delay_ns")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive")
         if np.any(self.ispan_na <= 0) or np.any(self.i2_na <= 0):
             raise ValueError("Ispan and I2 must be positive at every code")
-        for name in ("int1_pm_deg", "int2_pm_deg"):
+        for name in ("int1_model_pm_deg", "int2_pm_deg"):
             if not 0 < getattr(self, name) < 180:
                 raise ValueError(f"{name} must lie between 0 and 180 degrees")
         if self.thermal_v2_per_hz < 0 or self.flicker_v2 < 0:
@@ -119,22 +119,31 @@ class LoopModel:
     a comparator delay later. I1 passes through int1's own lag tau1 as well. C1 and C2 are
     measured, gm2 is 2 pi fu2 C2, each R is the DC gain over gm, and each tau comes from the
     phase margin's shortfall from 90 degrees at fu.
+
+    int1's rate and its lag come from one pair of figures. The rate is gm1 from the DC sweep
+    over C1, because the count's balance rests on int1's DC current. The integrator that this
+    rate makes crosses unity gain at gm1/(2 pi C1), so tau1 is taken from int1's phase at that
+    frequency in its AC response. int1_ac's own fu lies lower while the mirror's slow pole
+    takes part of gm1 away at high frequency, and its phase there belongs to another crossing.
     """
 
     def __init__(self, parameters):
         self.parameters = p = parameters
-        # int1's slope in nA/mV at each swept input, one-sided at the two ends
-        self.slopes = np.gradient(p.int1_na, p.input_mv)
+        self.slopes = int1_slopes(p.input_mv, p.int1_na)
         self.gm1 = float(self.int1_slope(0.0))
         if self.gm1 <= 0:
             raise ValueError("int1 must pull more current as its input rises")
         self.c1 = p.int1_cap_pf * 1e-12
         self.r1 = 10 ** (p.int1_gain_db / 20) / self.gm1
-        self.tau1 = excess_delay(p.int1_pm_deg, p.int1_fu_mhz)
+        self.tau1 = excess_delay(p.int1_model_pm_deg, p.int1_model_fu_mhz)
         self.c2 = p.int2_cap_pf * 1e-12
         self.gm2 = 2 * math.pi * p.int2_fu_mhz * 1e6 * self.c2
         self.r2 = 10 ** (p.int2_gain_db / 20) / self.gm2
         self.tau2 = excess_delay(p.int2_pm_deg, p.int2_fu_mhz)
+
+    def replaced(self, **changes):
+        """The model with some block figures changed."""
+        return LoopModel(self.parameters.replace(**changes))
 
     def int1_current(self, vin_mv):
         """Current pulled out of v1 in A; beyond the sweep it goes on along the end slopes."""
@@ -228,6 +237,19 @@ class LoopModel:
 
     def search(self, reference_mv=16.0, target=TARGET):
         return binary_search(lambda code: self.count(reference_mv, code), target)
+
+
+def int1_slopes(input_mv, int1_na):
+    """int1's slope in nA/mV at each swept input, one-sided at the two ends."""
+    return np.gradient(np.asarray(int1_na, dtype=float), np.asarray(input_mv, dtype=float))
+
+
+def int1_model_fu_hz(input_mv, int1_na, cap_pf):
+    """gm1/(2 pi C1), with gm1 the slope at 0 mV of int1's DC sweep."""
+    gm1 = float(np.interp(0.0, input_mv, int1_slopes(input_mv, int1_na))) * 1e-6
+    if not (gm1 > 0 and cap_pf > 0):
+        raise ValueError("int1 needs a positive gm1 and C1")
+    return gm1 / (2 * math.pi * cap_pf * 1e-12)
 
 
 def excess_delay(pm_deg, fu_mhz):

@@ -3,23 +3,30 @@
 .subckt caber_bias vdd vss vbp vbpc vbn vbnc vcm vdump
 
 * beta multiplier core
-* unit pfet_01v8_lvt W=4 L=4, long L against supply pull
+* unit pfet_01v8_lvt W=4 L=4
 XP1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2 core pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Each copy of pgate sits on a wide L 1 device with the same gate, which holds the unit's drain about
+* 0.2 V under vdd at any supply, so the copies do not follow vdd through channel-length modulation.
+* XR1 is sized with the fixed difference from XP1's drain in place.
+XP2 core_top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XP2B core pgate core_top vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
 * W/L 24 keeps 1 uA in weak inversion, K = 4 by four repeated units
 XN1 core core vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
-XN2A pgate core degeneration vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
-XN2B pgate core degeneration vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
-XN2C pgate core degeneration vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
-XN2D pgate core degeneration vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
-* about 48 kohm sets n*UT*ln(4)/R to 1 uA at tt
-XR1 degeneration vss vss sky130_fd_pr__res_high_po w=0.35 l=49
+XN2A pgate_cascode core degeneration vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+XN2B pgate_cascode core degeneration vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+XN2C pgate_cascode core degeneration vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+XN2D pgate_cascode core degeneration vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* cascode, so that XN2's drain does not follow vdd either
+XN2K pgate vbnc pgate_cascode vss sky130_fd_pr__nfet_01v8 W=24 L=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* about 38 kohm sets 1 uA at tt
+XR1 degeneration vss vss sky130_fd_pr__res_high_po w=0.35 l=38.5
 * wire load estimate
 CCORE core vss 5f
 
 * start-up
 * While the core is off, vbnc is at ground and XS1 pulls start high, so XS3 pushes current from pgate into core.
-* Once vbn is up, XS2 outvotes XS1 and start sits at vss. XS1 is starved by vbnc to a few nA.
+* Once vbn is up, XS2 outvotes XS1 and start sits at vss. XS1 still carries 0.1 nA at ss_cold and 170 nA
+* at ff_hot, where start sits 12 mV over vss.
 * minimum width, long L, weak pull-up
 XS1 start vbnc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * unit sink, strong against XS1
@@ -32,7 +39,8 @@ CSTART start vss 2f
 * vbn through a cascoded unit sink
 * The sink's gate is taken from the cascode drain, so its drain sits where every block's unit sink sits.
 * unit source from the core
-XP3 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XP3 vbn_top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XP3B vbn pgate vbn_top vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
 * unit cascode
 XN3C vbn vbnc vbn_cascode vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * unit sink
@@ -40,8 +48,9 @@ XN3 vbn_cascode vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4
 
 * vbnc replica
 * The replica cascode stands on 250 kohm, so the sink drains sit at a PTAT 0.25 V that tracks the resistor corner.
-* unit source from the core, left uncascoded to avoid a second zero-current state through vbpc
-XP4 vbnc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* unit source from the core, self-cascoded like XP2, since a cascode from vbpc would add a zero-current state
+XP4 vbnc_top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XP4B vbnc pgate vbnc_top vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
 * unit cascode, diode connected
 XN4 vbnc vbnc vbnc_source vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * two 125 kohm segments
@@ -60,13 +69,15 @@ XN5 vbpc_cascode vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=
 
 * vbp through a cascoded unit source
 * The source's gate is taken from the cascode drain, so its drain sits 0.25 V under vdd like every block's unit source.
-* unit source
-XP6 vbp_cascode vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* unit cascode
-XP6C vbp vbpc vbp_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* cascoded unit sink sets exactly the vbn current
-XN6C vbp vbnc vbp_sink vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XN6 vbp_sink vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Three units in parallel charge the gates on vbp three times faster after power-up, which the
+* feedback's start-up needs since its reference copy stands on a wide device.
+* three unit sources
+XP6 vbp_cascode vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 m=3 mult=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* three unit cascodes
+XP6C vbp vbpc vbp_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 m=3 mult=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* three cascoded unit sinks set exactly three times the vbn current
+XN6C vbp vbnc vbp_sink vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=3 mult=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN6 vbp_sink vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 m=3 mult=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * divider
 * The divider stands on two diodes matched to the followers, so a shift of the follower Vgs is largely taken back.
@@ -95,8 +106,7 @@ CTAP tap vss 5f
 
 * tap decoupling, 1 pF
 * Both buffers hang on one tap. A rail reset throws the vdump followers' gate charge onto the tap, and with a
-* shared tap vcm moves with vdump, so the integrators still settle onto vcm. A tap of its own for vdump
-* held vdump 5 to 9 mV off vcm after 8 reset cycles.
+* shared tap vcm moves with vdump, so the integrators still settle onto vcm.
 XC3 tap vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
 * vcm buffer
@@ -121,7 +131,9 @@ XVPB vss vcm_pgate vcm vcm sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.3
 XC1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
 
 * vdump buffer
-* The same buffer with eight units a side holds vdump within 2 mV of vcm from 0.4 uA drawn to 0.8 uA dumped.
+* The same buffer. Eight units a side held vdump within 2 mV of vcm from 0.4 uA drawn to 0.8 uA dumped,
+* but a reset from the rails left v1 5.4 mV from vcm after 8 cycles at ss_cold (row: 5 mV); twelve take
+* that to 2.7 mV, for 6.6 uA more at tt.
 * The PMOS gate carries no MIM. Its wells sit on vdump, and a held gate took longer to recover after a reset.
 XDRN vdd tap vdump_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XDRN2 vdd tap vdump_replica vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -138,6 +150,10 @@ XDNE vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=
 XDNF vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XDNG vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XDNH vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDNI vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDNJ vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDNK vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDNL vdd tap vdump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XDPA vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XDPB vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XDPC vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -146,6 +162,10 @@ XDPE vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 
 XDPF vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XDPG vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XDPH vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XDPI vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XDPJ vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XDPK vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XDPL vss vdump_pgate vdump vdump sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * half-unit sink
 * Ispan and I2 always end up in vdump during reset, so this takes about 0.5 uA of them off the buffer
 * and centres its error over the 0.4 uA drawn to 0.8 uA dumped.

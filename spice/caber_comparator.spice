@@ -26,16 +26,18 @@ XCref reference vss sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
 
 * first stage loads, 20 kohm, gain about 5.7 at 15 uA a side
 * Resistor loads add no threshold mismatch, and I*R over n*UT holds the gain because the bias current goes as UT/R.
-XRa1 vdd av vss sky130_fd_pr__res_high_po w=0.35 l=21
-XRa2 vdd ac vss sky130_fd_pr__res_high_po w=0.35 l=21
+* W 1.41 um, sixteen times the area of W 0.35 um for the same value, for their own mismatch (design notes, Comparator)
+XRa1 vdd av vss sky130_fd_pr__res_high_po w=1.41 l=84
+XRa2 vdd ac vss sky130_fd_pr__res_high_po w=1.41 l=84
 
 * second stage tail, eight units (8 uA), 4 uA a side into 60 kohm
 XMpt2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
-* second stage input pair, W/L 4/0.6: its offset (about 3.5 mV) over the first stage's gain adds 0.6 mV,
-* and its gates still load the first stage lightly. W/L 2/0.3 added 1.7 mV and made 3 sigma 7.4 mV.
-XMpb1 pc av tail2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.6 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMpb2 pv ac tail2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* second stage input pair, W/L 5.66/0.85: its offset (about 2.5 mV) over the first stage's gain adds 0.45 mV,
+* and its gates still load the first stage lightly (0.4 ns more lag than W/L 4/0.6, 2.4 ns at tt).
+* W/L 2/0.3 added 1.7 mV and made 3 sigma 7.4 mV.
+XMpb1 pc av tail2 vss sky130_fd_pr__nfet_01v8 W=5.66 L=0.85 as=1.64 ad=1.64 ps=11.9 pd=11.9
+XMpb2 pv ac tail2 vss sky130_fd_pr__nfet_01v8 W=5.66 L=0.85 as=1.64 ad=1.64 ps=11.9 pd=11.9
 
 * second stage loads, 60 kohm, outputs about 0.3 V under vdd for a fast latch
 XRb1 vdd pc vss sky130_fd_pr__res_high_po w=0.35 l=64

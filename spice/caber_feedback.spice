@@ -55,8 +55,11 @@ XBUF4N2 trim4_on trim4_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218
 * trim unit bias
 * The unit gates carry about 20 pF, which the reference current alone took about 100 us to charge.
 * A follower drives them, its gate one matched Vgs above a diode of reference stacks.
-* W 3.95 near the bias unit puts Ispan near 518 nA at code 13; uncascoded for headroom at ss_cold
-XREFP reference_gate vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.95 L=4 as=1.1455 ad=1.1455 ps=8.48 pd=8.48
+* copy of vbp, W/L 12/9.5 puts Ispan near 520 nA at code 13 at tt
+* reference_gate leaves too little headroom for a cascode at ss_cold, so the copy stands on a wide
+* device with the same gate instead, which holds its drain near 0.2 V under vdd at any supply.
+XREFP refp_top vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=9.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XREFPB reference_gate vbp refp_top vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=2 m=8 mult=8 as=3.48 ad=3.48 ps=24.58 pd=24.58
 * level shift, at the follower's current density, L 2 against drain-induced offset
 XLEVEL reference_gate reference_gate reference vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * 21 stacks at 1 uA sit near the units' gate voltage at 12 nA
@@ -65,7 +68,10 @@ XREFERENCE reference reference vss caber_feedback_reference units=21
 * unit gate follower
 * Its load is a copy of the reference diode and two bias units, about 3 uA at three times the level
 * shift's width. The two units pull the gates back down after the start-up boost.
-XFOLLOWER vdd reference_gate unit_gate vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+XFOLLOWER follower_drain reference_gate unit_gate vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* Native cascode on the same gate. It holds the follower's drain about 0.4 V over unit_gate, because
+* from vdd the follower's output conductance moved unit_gate 2 mV over the supply range (3 % of Ispan).
+XFOLLOWERC vdd reference_gate follower_drain vss sky130_fd_pr__nfet_03v3_nvt W=8 L=0.9 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XDIODE unit_gate unit_gate vss caber_feedback_reference units=21
 XPULLC0 unit_gate vbnc pull_cascode0 vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XPULL0 pull_cascode0 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -76,7 +82,6 @@ XPULL1 pull_cascode1 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58
 * A unit's channel fills through its own 12 nA, about 4 us after a step of its gate. While start is high,
 * 3 uA more in the reference lifts the unit gates by about 0.14 V and the channels fill several times
 * faster. A unit at L 13.5 fills in about half the time and then pulls start low, before the units overfill.
-* L 13.5 was found on the extracted block, whose strapped units fill more slowly than the replica.
 * At rest the replica's 17 nA holds start low against the 7 nA load, so the boost stays off.
 XREPLICA1 start unit_gate replica1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=13.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XREPLICA2 replica1 unit_gate replica2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=13.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -98,45 +103,38 @@ XBOOSTSWITCH reference_gate start_b boost vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0
 * fixed part, 36 units
 XFIXED dac unit_gate vss caber_feedback_unit units=36
 
+* trim bits
+* Each bit's current is steered, never stopped. Off, it flows to vdd through the bit's XDUMP, whose source
+* sits near vdd - Vth, close to the dac node, because a stopped stack of L 20 devices takes microseconds to refill.
 * trim0, 1 unit
 XTRIM0 trim0_drain unit_gate vss caber_feedback_unit units=1
-* The bit's current is steered, never stopped: off, it flows to vdd through XDUMP0, whose source sits near
-* vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH0 dac trim0_on trim0_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XDUMP0 vdd trim0_b trim0_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim1, 2 units
 XTRIM1 trim1_drain unit_gate vss caber_feedback_unit units=2
-* The bit's current is steered, never stopped: off, it flows to vdd through XDUMP1, whose source sits near
-* vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH1 dac trim1_on trim1_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XDUMP1 vdd trim1_b trim1_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim2, 4 units
 XTRIM2 trim2_drain unit_gate vss caber_feedback_unit units=4
-* The bit's current is steered, never stopped: off, it flows to vdd through XDUMP2, whose source sits near
-* vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH2 dac trim2_on trim2_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XDUMP2 vdd trim2_b trim2_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim3, 8 units
 XTRIM3 trim3_drain unit_gate vss caber_feedback_unit units=8
-* The bit's current is steered, never stopped: off, it flows to vdd through XDUMP3, whose source sits near
-* vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH3 dac trim3_on trim3_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XDUMP3 vdd trim3_b trim3_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim4, 16 units
 XTRIM4 trim4_drain unit_gate vss caber_feedback_unit units=16
-* The bit's current is steered, never stopped: off, it flows to vdd through XDUMP4, whose source sits near
-* vdd - Vth, close to the dac node. A stopped stack of L = 20 um devices took microseconds to refill.
 XSWITCH4 dac trim4_on trim4_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XDUMP4 vdd trim4_b trim4_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * reference diode, wide-swing
 * eight copy units, each W/L 0.5/6.67 at 74 nA, near the bias unit's current density so vbpc fits.
-* Small gates keep the dac node near 0.3 pF, so Ispan is within 0.4 % 580 ns after a code change, when counting begins;
-* W/L 1.5/20 units (4.5 pF on dac) had not settled after 1 us. Their mismatch is taken out by the trim.
+* Small gates keep the dac node near 0.3 pF, so Ispan is within 0.4 % 580 ns after a code change, when
+* counting begins. Their mismatch is taken out by the trim.
 XPREF0 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XPREF1 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XPREF2 pref_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -160,9 +158,8 @@ XSPAN6 span_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=6.67 as=0.14
 XSPANC span vbpc span_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=2.6 L=1.25 as=0.754 ad=0.754 ps=5.78 pd=5.78
 
 * I2 source
-* W 3.2 sets I2/Ispan near 0.79, found by simulation because the copy units are not linear in W.
-* I2 keeps its ratio to gm2 that the channel was tuned with: half of Ispan kept the loop out of long
-* limit cycles with int2's excess delay of about 9 ns, and gm2 has since risen 1.57 times for 0.5 pF of MIM.
+* W 3.2 sets I2/Ispan near 0.79, the ratio to gm2 that keeps the loop out of long limit cycles.
+* The copy units are not linear in W, so the width comes from simulation.
 XSECOND second_cascode dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.2 L=6.67 as=0.928 ad=0.928 ps=6.98 pd=6.98
 * cascode at the copy's density
 XSECONDC second vbpc second_cascode vdd sky130_fd_pr__pfet_01v8_lvt W=2.55 L=1.25 as=0.7395 ad=0.7395 ps=6.68 pd=6.68

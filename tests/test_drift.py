@@ -14,7 +14,7 @@ CELLS = "* The cells of bench model\n* caber_int1, extracted by the project\n* c
 
 def made_up(scale, gain_db, swing_mv):
     return LoopParameters(
-        input_mv=LEVELS, int1_na=20.0 * scale * LEVELS, int1_gain_db=gain_db, int1_fu_mhz=1.6, int1_pm_deg=70.0,
+        input_mv=LEVELS, int1_na=20.0 * scale * LEVELS, int1_gain_db=gain_db, int1_model_fu_mhz=1.6, int1_model_pm_deg=70.0,
         int1_swing_mv=swing_mv, int1_cap_pf=1.3, int2_cap_pf=0.9, int2_gain_db=73.0, int2_fu_mhz=3.3,
         int2_pm_deg=75.0, int2_swing_mv=(-600.0, 500.0), reset_v1_mv=3.0, reset_v2_mv=4.0,
         comparator_offset_mv=0.0, comparator_hysteresis_mv=0.05, comparator_delay_ns=0.5,
@@ -164,7 +164,7 @@ def test_missing_or_garbled_block_figures_fail(tmp_path):
 
     for value in ("fast", [1.0, 2.0]):
         figures = COLD.as_dict()
-        figures["int1_fu_mhz"] = value
+        figures["int1_model_fu_mhz"] = value
         (folder / "model_parameters.json").write_text(json.dumps(figures))
         with pytest.raises(ValueError):
             drift.load_corner(folder)

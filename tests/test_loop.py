@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model import blocks, transfer
-from model.loop import LoopModel, LoopParameters, flicker_density
+from model import blocks, corner, transfer
+from model.loop import LoopModel, LoopParameters, flicker_density, int1_model_fu_hz
 
 GM1_NA_PER_MV = 20.7
 ISPAN = GM1_NA_PER_MV * 25 * (36 + np.arange(32)) / 49
@@ -13,8 +13,8 @@ LEVELS = np.arange(-3.0, 23.5, 0.5)
 
 def ideal(**changes):
     """Blocks as the architecture's budgets have them, with no error of their own."""
-    figures = dict(input_mv=LEVELS, int1_na=GM1_NA_PER_MV * LEVELS, int1_gain_db=100.0, int1_fu_mhz=3.3,
-                   int1_pm_deg=90.0, int1_swing_mv=(-500.0, 500.0), int1_cap_pf=1.0, int2_cap_pf=0.5,
+    figures = dict(input_mv=LEVELS, int1_na=GM1_NA_PER_MV * LEVELS, int1_gain_db=100.0, int1_model_fu_mhz=3.3,
+                   int1_model_pm_deg=90.0, int1_swing_mv=(-500.0, 500.0), int1_cap_pf=1.0, int2_cap_pf=0.5,
                    int2_gain_db=100.0, int2_fu_mhz=3.3, int2_pm_deg=90.0, int2_swing_mv=(-500.0, 500.0),
                    reset_v1_mv=0.0, reset_v2_mv=0.0, comparator_offset_mv=0.0, comparator_hysteresis_mv=0.0,
                    comparator_delay_ns=1.0, ispan_na=ISPAN, isink_na=ISPAN / 10, i2_na=0.79 * ISPAN,
@@ -108,8 +108,8 @@ def test_waves_of_the_first_sense():
     assert set(np.unique(waves[:, 3])) <= {0.0, 1.0}
 
 
-@pytest.mark.parametrize("changes", [{"ispan_na": ISPAN[:31]}, {"int1_fu_mhz": float("nan")},
-                                     {"int2_cap_pf": 0.0}, {"int1_pm_deg": 0.0}, {"int1_swing_mv": (10.0, 500.0)},
+@pytest.mark.parametrize("changes", [{"ispan_na": ISPAN[:31]}, {"int1_model_fu_mhz": float("nan")},
+                                     {"int2_cap_pf": 0.0}, {"int1_model_pm_deg": 0.0}, {"int1_swing_mv": (10.0, 500.0)},
                                      {"input_mv": LEVELS[::-1]}, {"thermal_v2_per_hz": -1.0}])
 def test_garbled_block_figures_fail(changes):
     with pytest.raises(ValueError):
@@ -175,3 +175,82 @@ def test_histogram_gap_in_both_orders():
 def test_histogram_gap_refuses_garbled_input(counts):
     with pytest.raises(ValueError):
         transfer.histogram_gap(counts)
+
+
+def test_int1_lag_is_read_at_the_model_own_unity_gain_frequency():
+    # 20.7 uS on 1 pF crosses unity at 3.294 MHz
+    assert int1_model_fu_hz(LEVELS, GM1_NA_PER_MV * LEVELS, 1.0) == pytest.approx(3.2945e6, rel=1e-4)
+    assert int1_model_fu_hz(LEVELS, GM1_NA_PER_MV * LEVELS, 2.0) == pytest.approx(1.6473e6, rel=1e-4)
+    # 30 degrees of lag at 3 MHz is tan(30 degrees) / (2 pi 3 MHz) = 30.63 ns
+    assert LoopModel(ideal(int1_model_fu_mhz=3.0, int1_model_pm_deg=60.0)).tau1 == pytest.approx(30.63e-9, rel=1e-3)
+    assert LoopModel(ideal(int1_model_fu_mhz=3.0, int1_model_pm_deg=90.0)).tau1 == 0.0
+    for current, cap_pf in ((-GM1_NA_PER_MV * LEVELS, 1.0), (GM1_NA_PER_MV * LEVELS, 0.0)):
+        with pytest.raises(ValueError):
+            int1_model_fu_hz(LEVELS, current, cap_pf)
+
+
+def test_int1_lag_acts_on_its_own_current_alone():
+    # the input is held through a sense, so without noise the lag has nothing to act on
+    levels = np.arange(0.0, 20.5, 5.0)
+    lagged = ideal(int1_model_fu_mhz=1.0, int1_model_pm_deg=45.0)
+    assert np.array_equal(LoopModel(ideal()).senses(levels, 13)[0], LoopModel(lagged).senses(levels, 13)[0])
+    noisy = np.full(64, 10.0)
+    assert not np.array_equal(LoopModel(ideal()).senses(noisy, 13, noise_seed=3)[0],
+                              LoopModel(lagged).senses(noisy, 13, noise_seed=3)[0])
+
+
+def test_noise_at_the_reference_duty_weights_each_state_by_its_time():
+    low, high = np.full(61, 1e-7), np.full(61, 2e-7)
+    density, total = blocks.duty_noise(low, high, 60e-6, 100e-6)
+    assert blocks.REFERENCE_DUTY == pytest.approx(0.74)
+    assert density == pytest.approx(np.full(61, math.sqrt(0.26 * 1e-14 + 0.74 * 4e-14)))
+    assert total == pytest.approx(math.sqrt(0.26 * 60e-6 ** 2 + 0.74 * 100e-6 ** 2))
+    # the states swapped: q high only a quarter of the time carries the larger noise
+    density, total = blocks.duty_noise(high, low, 100e-6, 60e-6)
+    assert total == pytest.approx(math.sqrt(0.26 * 100e-6 ** 2 + 0.74 * 60e-6 ** 2))
+    assert blocks.duty_noise(low, high, 60e-6, 100e-6, duty=0.0)[1] == pytest.approx(60e-6)
+    assert blocks.duty_noise(low, high, 60e-6, 100e-6, duty=1.0)[1] == pytest.approx(100e-6)
+
+
+@pytest.mark.parametrize("low, high, totals, duty", [
+    (np.ones(61), np.ones(60), (1e-4, 1e-4), 0.74), (np.full(61, np.nan), np.ones(61), (1e-4, 1e-4), 0.74),
+    (np.ones(61), -np.ones(61), (1e-4, 1e-4), 0.74), (np.ones(61), np.ones(61), (0.0, 1e-4), 0.74),
+    (np.ones(61), np.ones(61), (1e-4, float("nan")), 0.74), (np.ones(61), np.ones(61), (1e-4, 1e-4), 1.5)])
+def test_noise_at_the_reference_duty_refuses_garbled_input(low, high, totals, duty):
+    with pytest.raises(ValueError):
+        blocks.duty_noise(low, high, *totals, duty=duty)
+
+
+def test_comparator_offset_within_the_warmup_moves_the_ideal_count_little():
+    model = LoopModel(ideal(reset_v2_mv=4.0))
+    levels = [0.0, 5.0, 10.0, 15.0, 20.0, 16.0]
+    assert corner.offset_count_change(model, 13, (-5.0, 5.0), levels) <= 1
+    # an offset far past the reset level leaves the first decisions of the count to the warm-up's end
+    assert corner.offset_count_change(model, 13, (-5.0, 60.0), levels) >= 2
+
+
+def test_staircase_holds_each_level_and_reads_at_the_end_of_its_hold():
+    pwl, ends, end = blocks.staircase([0.0, 1.0, -2.0], hold=1e-6, ramp=0.1e-6)
+    assert pwl == "pwl(0 0 1e-06 0 1.1e-06 1 2.1e-06 1 2.2e-06 -2 3.2e-06 -2)"
+    assert ends == pytest.approx([1e-6, 2.1e-6, 3.2e-6])
+    assert end == pytest.approx(3.2e-6)
+    with pytest.raises(ValueError):
+        blocks.staircase([1.0])
+    with pytest.raises(ValueError):
+        blocks.staircase([0.0, float("nan")])
+
+
+def test_staircase_file_read_at_the_hold_ends(tmp_path):
+    _, ends, _ = blocks.staircase([0.0, 1.0, -2.0], hold=1e-6, ramp=0.1e-6)
+    # a level still settling half a hold in, and settled at the end of the hold
+    rows = [(0.0, 0.0), (0.5e-6, 0.0), (1e-6, 0.0), (1.1e-6, 0.5), (1.6e-6, 0.9), (2.1e-6, 1.0),
+            (2.2e-6, 0.0), (2.7e-6, -1.8), (3.2e-6, -2.0)]
+    path = tmp_path / "sweep.txt"
+    path.write_text("".join(f"{time:.6e} {value:.6e}\n" for time, value in rows))
+    assert blocks.read_staircase(path, ends, "sweep") == pytest.approx([0.0, 1.0, -2.0])
+    path.write_text("".join(f"{time:.6e} {value:.6e}\n" for time, value in rows[:-2]))
+    with pytest.raises(RuntimeError, match="does not span"):
+        blocks.read_staircase(path, ends, "sweep")
+    path.write_text("".join(f"{time:.6e} {value:.6e}\n" for time, value in reversed(rows)))
+    with pytest.raises(RuntimeError, match="no usable"):
+        blocks.read_staircase(path, ends, "sweep")

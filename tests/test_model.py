@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import bench, decisions, ngspice, transfer
+from model import bench, corner, decisions, ngspice, transfer
 from model.static import StaticModel, binary_search
 
 GM_NA_PER_MV = 20.7
@@ -190,28 +190,28 @@ class FixedSearch:
 
 def test_spare_codes_take_the_worse_of_both_offset_signs():
     # +1.5 mV keeps code 25 (6 spare), -1.5 mV keeps 19 (12 spare)
-    assert bench.spare_codes(FixedSearch(2, -10), 1.5) == 6
+    assert corner.spare_codes(FixedSearch(2, -10), 1.5) == 6
     # +1.5 mV keeps code 11 (11 spare), -1.5 mV keeps 5 (5 spare)
-    assert bench.spare_codes(FixedSearch(2, -24), 1.5) == 5
+    assert corner.spare_codes(FixedSearch(2, -24), 1.5) == 5
 
 
 def test_spare_codes_of_the_nominal_model():
-    assert bench.spare_codes(linear_model(), 0.0) == 13
-    assert bench.spare_codes(linear_model(scale=0.8), 0.0) == 31 - 25
+    assert corner.spare_codes(linear_model(), 0.0) == 13
+    assert corner.spare_codes(linear_model(scale=0.8), 0.0) == 31 - 25
 
 
 def test_offset_budget_comes_from_the_offset_row(tmp_path):
     good = tmp_path / "good.toml"
     good.write_text('[[spec]]\nname = "other"\nmax = 9\n[[spec]]\nname = "int1_offset_3sigma"\nmax = 2.5\n')
-    assert bench.offset_budget_mv(good) == 2.5
+    assert corner.offset_budget_mv(good) == 2.5
     missing = tmp_path / "missing.toml"
     missing.write_text('[[spec]]\nname = "other"\nmax = 9\n')
     with pytest.raises(RuntimeError):
-        bench.offset_budget_mv(missing)
+        corner.offset_budget_mv(missing)
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[[spec\n")
     with pytest.raises(Exception):
-        bench.offset_budget_mv(garbled)
+        corner.offset_budget_mv(garbled)
 
 
 def test_sense_deck_settles_a_changed_input_and_starts_at_the_first_sense(monkeypatch):
@@ -230,3 +230,52 @@ def test_sense_deck_settles_a_changed_input_and_starts_at_the_first_sense(monkey
     assert falls == pytest.approx(expected, abs=1e-12)
     cal = next(text for text in deck.splitlines() if text.startswith("Vcal_drive"))
     assert cal.split("pwl(")[1].startswith("0 1.8 ")
+
+
+def test_comparator_offset_ends_come_from_its_row(tmp_path):
+    good = tmp_path / "good.toml"
+    good.write_text('[[spec]]\nname = "comparator_offset"\nmin = -4\nmax = 6\n[[spec]]\nname = "other"\nmin = -9\n')
+    assert corner.comparator_offset_ends_mv(good) == (-4.0, 6.0)
+    assert corner.comparator_offset_ends_mv() == (-5.0, 5.0)
+    for text in ('[[spec]]\nname = "comparator_offset"\nmax = 5\n', '[[spec]]\nname = "other"\nmin = -5\nmax = 5\n',
+                 '[[spec]]\nname = "comparator_offset"\nmin = 5\nmax = -5\n'):
+        broken = tmp_path / "broken.toml"
+        broken.write_text(text)
+        with pytest.raises(RuntimeError):
+            corner.comparator_offset_ends_mv(broken)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('[[spec]\nname = "comparator_offset"\n')
+    with pytest.raises(Exception):
+        corner.comparator_offset_ends_mv(garbled)
+
+
+class OffsetModel:
+    """Counts of 10 + 4 per mV, moved by 'pull' counts a millivolt of comparator offset below 'knee'."""
+
+    def __init__(self, offset_mv, knee_mv, pull):
+        self.offset_mv, self.knee_mv, self.pull = offset_mv, knee_mv, pull
+
+    def replaced(self, comparator_offset_mv):
+        return OffsetModel(comparator_offset_mv, self.knee_mv, self.pull)
+
+    def senses(self, levels, code):
+        levels = np.asarray(levels, dtype=float)
+        lost = self.pull * max(0.0, self.knee_mv - self.offset_mv)
+        return np.round(10 + 4 * levels - lost * (levels < 8)).astype(int), None
+
+
+def test_offset_count_change_takes_the_worse_end_in_both_orders():
+    # at -5 mV, 1 mV past the knee at -4 mV, the low levels lose 3 counts; +5 mV changes nothing
+    model = OffsetModel(0.0, -4.0, 3.0)
+    assert corner.offset_count_change(model, 13, (-5.0, 5.0), [0.0, 5.0, 10.0]) == 3
+    assert corner.offset_count_change(model, 13, (5.0, -5.0), [0.0, 5.0, 10.0]) == 3
+    assert corner.offset_count_change(model, 13, (5.0,), [0.0, 5.0, 10.0]) == 0
+    # only the levels asked for count
+    assert corner.offset_count_change(model, 13, (-5.0, 5.0), [10.0, 15.0]) == 0
+
+
+def test_offset_count_change_refuses_garbled_input():
+    model = OffsetModel(0.0, -4.0, 3.0)
+    for offsets, levels in (((), [0.0]), ((-5.0,), []), ((-5.0,), [0.0, float("nan")]), ((float("nan"),), [0.0])):
+        with pytest.raises(ValueError):
+            corner.offset_count_change(model, 13, offsets, levels)

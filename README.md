@@ -25,7 +25,7 @@ procedures, and the plots of the transfer, INL, histograms and sensitivity.
 | cell | file | contents |
 |---|---|---|
 | caber_bias | `spice/caber_bias.spice` | weak-inversion beta multiplier with start-up, wide-swing cascode gates, class-AB vcm and vdump buffers on one tap |
-| caber_int1 | `spice/caber_int1.spice` | input mux, PMOS-input folded-cascode gm-C integrator on 1 pF MIM (degenerated 220/2 pair, tail capacitor), reset switch |
+| caber_int1 | `spice/caber_int1.spice` | input mux, PMOS-input folded-cascode gm-C integrator on 1 pF MIM (degenerated 220/2 pair with a capacitor across each source resistor, short degenerated mirror whose gates hang on a native follower), reset switch |
 | caber_int2 | `spice/caber_int2.spice` | NMOS-input folded-cascode gm-C integrator on 0.5 pF MIM of its own, reset switch |
 | caber_feedback | `spice/caber_feedback.spice` | trimmed Ispan, Ispan/10 and I2 sources steered by q, unit gates driven by a follower with a start-up boost |
 | caber_comparator | `spice/caber_comparator.spice` | clock buffer, preamplifier with a filtered reference input, StrongARM latch, SR latch |
@@ -45,9 +45,9 @@ bias and the comparator are not drawn.
 
 | block | size | area | layout |
 |---|---|---|---|
-| caber_int1 | 285.0 x 130.0 um | 37,047 um² | [picture](doc/caber_int1_layout.png) |
+| caber_int1 | 306.7 x 133.2 um | 40,851 um² | [picture](doc/caber_int1_layout.png) |
 | caber_int2 | 66.6 x 42.8 um | 2,847 um² | [picture](doc/caber_int2_layout.png) |
-| caber_feedback | 140.3 x 296.7 um | 41,631 um² | [picture](doc/caber_feedback_layout.png) |
+| caber_feedback | 140.1 x 298.1 um | 41,856 um² | [picture](doc/caber_feedback_layout.png) |
 
 The areas are signoff's figures for each block's GDS. Every bench of `caber_read.toml`,
 the channel's among them, simulates the extractions of the three drawn blocks and the
@@ -107,24 +107,110 @@ period, for many senses side by side:
   feedback a comparator delay later, counted over edges 51 to 150;
 - v1 and v2 start where the reset leaves them and are clipped at each integrator's swing.
 
-Every figure comes from block runs that the `model` bench makes at its corner on the same
-netlists as the transistor benches (`model/blocks.py`): int1's current from a DC sweep and
-its swing, C1 and C2 from a 10 MHz test current, DC gain, fu and phase margin from the
-`int1_ac` and `int2_ac` decks (gm2 = 2·pi·fu2·C2, each tau from the phase margin's
-shortfall from 90 degrees), the comparator's offset, hysteresis and delay from the
-`comparator` deck, Ispan, Isink and I2 at all 32 codes, the reset levels 4 ns after a
-release, and int1's input noise from `.noise` split into a white part and a 1/f part,
-which the model draws from seeded generators (white, plus one relaxation process a decade
-for 1/f). The bench searches on the loop model, then compares it with the transistors at
-0 to 20 mV and runs the INL and histogram rows on it. Its unit tests
-(`tests/test_loop.py`) hold the model to known answers: ideal blocks count 10 + 4 per mV,
-the first high decision moves with fu2, C1 and the comparator offset's sign as the
-equations say, and a missing or garbled block figure fails.
+Every figure comes from block runs at the bench's corner on the same netlists as the
+transistor benches (`model/blocks.py`): int1's current from a DC sweep and its swing, C1
+and C2 from a 1 MHz test current, DC gain, fu and phase margin from the `int1_ac` and
+`int2_ac` decks (gm2 = 2·pi·fu2·C2, tau2 from int2's phase margin's shortfall from 90
+degrees), the comparator's offset, hysteresis and delay from the `comparator` deck, Ispan,
+Isink and I2 at all 32 codes, and the reset levels 4 ns after a release. int1's rate and
+its lag come from one pair of figures: the rate is gm1 from the DC sweep over C1, and tau1
+comes from int1's phase at gm1/(2·pi·C1), where that rate crosses unity gain, read in
+`int1_ac`'s circuit. Since int1's mirror was redesigned, int1_ac's own fu lies within
+5 % of that frequency (row int1_fu_match). tau1 acts on int1's own
+current only, which is steady while the input is held, so it shapes the noise and leaves
+the noiseless counts alone. int1's input noise comes from `.noise` with q low and with q
+high, weighted by the time q is high at the reference (74 %), and is split into a white
+part and a 1/f part, which the model draws from seeded generators (white, plus one
+relaxation process a decade for 1/f).
+
+Two command benches share these block runs and the search on the loop model
+(`model/corner.py`). The `loop` bench (`model/loop_bench.py`) runs the loop model alone:
+the spare codes, the model's own transfer fit at 0 to 20 mV at its own code, and the
+count change with the comparator offset at either end of its 3-sigma row. The `model`
+bench (`model/bench.py`) then compares the model with the transistors at 0 to 20 mV and
+runs the INL and histogram rows on it. The unit tests (`tests/test_loop.py`) hold the
+model to known answers: ideal blocks count 10 + 4 per mV, the first high decision moves
+with fu2, C1 and the comparator offset's sign as the equations say, and a missing or
+garbled block figure fails.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-23 at 14:44 UTC (commit 207360a), unless a paragraph names another run. It ran
+### First integrator after its redesign
+
+int1's mirror is now eight short lvt units a side on source resistors, with its gates on a
+native follower, so its pole sits 3.9 to 4.5 times above fu1 and the whole of gm1 reaches
+v1 at fu (design notes, First integrator). The figures below come from `signoff sim
+signoff/caber_read.toml int1_ac int1_step --samples 0` at commit cdaf7a2, **extracted**
+first and **schematic** second, with the bias, int2 and the feedback block as schematics.
+
+| figure | tt | ss_cold | ff_hot | ss_low_rc |
+|---|---|---|---|---|
+| count error after a 20 mV input step (row: 1 count) | -0.001 | -0.003 | -0.000 | -0.000 |
+| mirror pole over fu1 (row: 3 or more) | 4.23 / 7.63 | 4.51 / 8.55 | 3.85 / 6.46 | 3.89 / 6.94 |
+| fu over gm1/(2 pi C1) (row: 0.85 to 1.15) | 1.04 / 1.08 | 1.04 / 1.08 | 1.03 / 1.09 | 1.02 / 1.07 |
+| fu, MHz | 2.58 / 3.12 | 2.06 / 2.44 | 3.33 / 4.14 | 3.30 / 4.08 |
+| phase margin, degrees (row: 60) | 66.5 / 70.2 | 68.6 / 72.3 | 63.9 / 67.4 | 60.9 / 63.7 |
+| DC gain, dB (row: 66) | 68.3 / 68.3 | 66.6 / 66.6 | 69.8 / 69.8 | 66.7 / 66.7 |
+| input noise with q low / q high, uV (row: the larger, 100) | 52.7 / 72.1 | 53.6 / 75.6 | 52.0 / 68.5 | 46.2 / 63.7 |
+| sinks / mirror over saturation, mV | 124 / 62 | 104 / 57 | 152 / 71 | 103 / 54 |
+
+The step error was -3.87 to -2.69 counts and int1_ac's fu 0.63 of gm1/(2 pi C1) before.
+int1's offset over 30 samples at tt, extracted, was sigma 0.485 mV with far ends at -1.30
+and +1.61 mV at commit 16f168d, one step earlier in the redesign. On the final design
+(1.3 uA cascodes) the CI run at commit fdec754 read sigma 0.588 mV and far ends of -1.64
+and +1.89 mV, so its row stays open with three attempts of the new design
+(`records/int1_offset/`). Over 30 samples at
+ss_cold the lowest fu is 1.75 MHz (`records/int1_fu_ss_cold.rst`, same commit). The
+reset from the rails missed its own row at ss_cold after the redesign (5.35 mV against
+5 mV); with twelve vdump buffer units a side instead of eight it reads 3.25, 2.67, 2.07 and
+4.23 mV at tt, ss_cold, ff_hot and ss_low_rc (`signoff sim signoff/caber_read.toml
+reset_recovery`, int1, int2 and the feedback extracted; design notes, Bias).
+
+### Scale against supply
+
+The bias's core copies are self-cascoded and its NMOS pair cascoded, and the feedback's
+reference copy is self-cascoded with a native cascode above the unit gate follower
+(design notes, Bias and Feedback). On the static balance from block runs at 1.62 and
+1.98 V (`supply` bench, row supply_drift: 1 count), the reference at a fixed code moves
+0.40, 0.42, 0.39 and 0.57 counts at tt, ss_cold, ff_hot and ss_low_rc, against 3.21, 3.63,
+2.87 and 4.07 before (`signoff sim signoff/caber_read.toml supply`, extracted int1 and
+feedback of commit b71120f, before int1's redesign). At tt Ispan/gm1 moves 0.57 % from
+1.62 to 1.98 V.
+
+On transistors at tt, the whole channel with its logic runs the start-up search at one end
+of the supply range, the supply then ramps in 0.5 us to the other end while the host idles,
+and 1.8 us later the channel senses 16 mV on the bitline (`supply_step_up` and
+`supply_step_down`, rows: 72 to 76 counts). Searched at 1.62 V the search kept code 10,
+reading 75, and the sense at 1.98 V read 76; searched at 1.98 V it kept code 11, reading 74,
+and the sense at 1.62 V read 73 (`signoff sim signoff/caber_read.toml supply_step_up` and
+`supply_step_down` at tt, commit d6acb69, int1, int2 and the feedback extracted).
+
+The bias change leaves Newton's iteration unconverged on the bias, so the block benches
+start their operating points with source stepping, and the model's sweeps run as
+transients over a staircase of levels (design notes, Bias and Model).
+
+### CI time
+
+`.ci/run` on a clean clone of commit 3666e43 with an empty HOME took 4213 s of wall time
+and 26,551 s of CPU on this 8-core machine, and ended with SIGNOFF PASS for caber_int1,
+caber_int2 and caber_feedback and SIGNOFF OPEN for caber_read, whose one failing row,
+int1_offset_3sigma, is on the open list. The planted faults took 252 s of it (1086 s at
+fdec754). The aim of 22 minutes, and the 30 minutes of the house rules, are not met. Most of
+the time is the nine extracted channel runs (four corners and five mismatch samples), each
+22.1 us of the whole channel from its supply ramp, which took 1493 to 1970 s of transient
+CPU time each with the machine fully loaded (16,260 s together); the two supply-step runs of
+16.1 us took 948 and 982 s. Block runs no longer weigh:
+the model's sweeps run as staircase transients, the block benches start from source
+stepping and the comparator bench lets its steps grow between clock edges (design notes,
+Bias, Model and Comparator), which took a `loop` bench from about 9 to 4.5 minutes at tt and
+the comparator bench from 286 to 113 s. ngspice's tolerances were not loosened to save
+time, because a 2e-3 relative tolerance moved transistor counts by 3 (design notes, Channel).
+
+### Earlier runs
+
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on
+2026-12-23 at 14:44 UTC (commit 207360a), before int1's redesign and before the bias and
+the feedback were held against supply, unless a paragraph names another run. It ran
 `signoff run` on the four
 configurations. `caber_int1`, `caber_int2` and `caber_feedback` ended SIGNOFF PASS, and
 `caber_read` ended SIGNOFF OPEN with two rows open in `signoff/pending`: int1's offset at
@@ -142,8 +228,8 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors
 ff_hot (1.98 V, 70 C, low) and ss_low_rc, short for the corner `ss_cold_passives_low`
 (ss transistors at 1.62 V and 0 C with resistors and capacitors low).
 
-Whole channel with its logic (`channel` bench: start-up search after 1 us of reset, then
-one sense of each cell):
+Whole channel with its logic (`channel` bench of that run, which started the search after
+1 us of reset from the operating point, then sensed each cell once):
 
 | figure | tt | ss_cold | ff_hot | ss_low_rc |
 |---|---|---|---|---|
@@ -160,8 +246,8 @@ one sense of each cell):
 Over five mismatch samples at tt, each trimmed by its own search, sep_small is 8 to 9 and
 the reference reads 74 or 75.
 
-Power-up (`power_up` bench: vdd ramps in 0.1 us, reset is held 5 us, then the search and
-one sense of a bitline held at 16 mV):
+Power-up (`power_up` bench of that run: vdd ramps in 0.1 us, reset is held 5 us, then the
+search and one sense of a bitline held at 16 mV):
 
 | figure | tt | ss_cold | ff_hot | ss_low_rc |
 |---|---|---|---|---|
@@ -169,6 +255,14 @@ one sense of a bitline held at 16 mV):
 | reference count (row: 72 to 76) | 74 | 74 | 74 | 74 |
 | 16 mV on the bitline | 75 | 74 | 75 | 74 |
 | feedback current within 2 % after vdd passes 1.5 V (`bias_startup`, row: 5 us) | 4.10 us | 4.92 us | 3.52 us | 4.22 us |
+
+The `channel` bench has since taken in the power-up run. It ramps vdd in 0.1 us, holds reset
+5 us, and then runs the search and the four cells, so one run a corner gives every row that
+the two benches gave. At tt on the extractions it read the same counts as the tt columns of
+both tables above (code 13, reference 74, P and AP 50 / 41 and 81 / 68), with 187 uW, a vcm
+ripple of 0.062 mV and a rail margin of 0.86 V. The first release came 5.14 us after vdd
+passed 1.5 V and the search ended 14.71 us after it (`make channel` on a clean clone of
+commit 8948933). The bitline sense at 16 mV is no longer run.
 
 Transfer (`model` bench: block runs at the corner, the search on the loop model, then
 transistors at the model's code and its neighbours and at 0 to 20 mV, each sense in a deck
@@ -185,20 +279,42 @@ of its own that starts settled at its sources):
 | static balance against transistors, printed beside it | 2.07 | 1.77 | 1.92 | 2.25 |
 | rail margin in those senses (row: at least 0.4 V) | 0.86 V | 0.75 V | 0.95 V | 0.75 V |
 | first high decision of a 0 mV sense after release, transistors / model (own row: 400 ns) | 189 / 230 ns | 189 / 200 ns | 189 / 250 ns | 149 / 140 ns |
-| spare trim codes with int1's offset at plus and minus 1.5 mV, loop model (own row: 1) | 9 | 10 | 7 | 9 |
-| INL over 21 levels, 16 noisy model senses each (stretch row: 0.5 counts) | 0.45 | **0.55** | 0.27 | 0.50 |
-| least gap between the histograms of neighbouring 1 mV levels, 64 noisy model senses each (stretch row: 1 count) | 2 | 2 | 2 | 2 |
-| CPU time of the model for the INL and histogram senses | 2.3 s | 1.7 s | 1.7 s | 1.7 s |
+| INL over 21 levels, 16 noisy model senses each (stretch row: 0.5 counts) | 0.33 | 0.36 | 0.30 | 0.40 |
+| least gap between the histograms of neighbouring 1 mV levels, 64 noisy model senses each (stretch row: 1 count) | 2 | 2 | 1 | 2 |
+| CPU time of the model for the INL and histogram senses | 2.8 s | 4.2 s | 5.7 s | 2.9 s |
 
-The INL stretch row is missed at ss_cold. Stretch rows gate nothing, so it cannot stand in
-`signoff/pending`, and it is listed here instead. The transistors read about 2 counts above
-both models at 0 and 5 mV, which the design notes (Model) follow up.
+The last three rows come from `signoff sim signoff/caber_read.toml model --corner CORNER
+--samples 0` on commit cdbccf8, one corner at a time (extracted), where the model draws
+int1's noise at the reference's duty (93 uV at tt against 68 uV in the CI run). In the CI run
+they were 0.45, 0.55, 0.27 and 0.50 counts of INL and a gap of 2 at every corner. Every other
+figure of this table came out the same in those runs. The transistors read about 2 counts
+above both models at 0 and 5 mV, which the design notes (Model) follow up.
+
+Loop model alone (`loop` bench: the same block runs, then the loop model at its own code
+with no transistor sense). These figures come from `signoff sim signoff/caber_read.toml loop
+--corner CORNER --samples 0` on commit cdbccf8, one corner at a time, with int1, int2 and the
+feedback extracted:
+
+| figure | tt | ss_cold | ff_hot | ss_low_rc |
+|---|---|---|---|---|
+| code from the loop model | 13 | 15 | 12 | 16 |
+| loop model at 0, 5, 10, 15, 20 mV | 10 30 51 71 91 | 9 30 50 70 89 | 10 30 49 70 90 | 10 31 50 71 91 |
+| fit error of the model's 0 to 20 mV levels (own row: at most 3 counts) | 0.4 | 0.6 | 0.8 | 0.6 |
+| count change with the comparator offset at -5 and +5 mV, at 0 to 20 mV and 16 mV (own row: at most 1 count) | 0 | 1 | 1 | 1 |
+| spare trim codes with int1's offset at plus and minus 1.5 mV (own row: 1) | 9 | 10 | 7 | 9 |
+| gm1/(2·pi·C1) against int1_ac's fu | 2.59 / 1.65 MHz | 2.04 / 1.27 | 3.40 / 2.26 | 3.34 / 2.19 |
+| int1's phase margin at gm1/(2·pi·C1), and its gain there | 60.4 deg, 0.72 | 60.3, 0.70 | 58.8, 0.75 | 51.6, 0.72 |
+| int1's noise at the reference's duty, as the model draws it | 93.1 uV | 94.9 uV | 91.2 uV | 79.2 uV |
+| CPU time of the bench | 332 s | 262 s | 313 s | 313 s |
+
+The comparator offset row is met at its limit at three corners. In each, one or two of the
+six levels move by one count, with either sign of the offset.
 
 Blocks, in `caber_read`:
 
 | figure | tt | ss_cold | ff_hot | ss_low_rc | run |
 |---|---|---|---|---|---|
-| int1 input noise, 1 kHz to 1 MHz | 68.2 uV | 69.4 uV | 67.3 uV | 57.9 uV | `int1_ac` |
+| int1 input noise, 1 kHz to 1 MHz, q low / q high (row: the larger under 100 uV, **open**) | 68.2 / **100.4** uV | 69.4 / **102.3** | 67.3 / 98.2 | 57.9 / 85.5 | `int1_ac` |
 | int1 offset, sigma / far ends of 3 sigma, 30 samples (own row: 1.5 mV, **open**) | 0.49 mV / -1.32 and +1.65 mV | | | | `int1_ac` |
 | int1 count error after a 20 mV input step (own row: 1 count, **open**) | -3.87 | -4.19 | -3.53 | -2.69 | `int1_step` |
 | int1 compression at 20 mV | 0.36 % | 0.43 % | 0.30 % | 0.43 % | `int1_dc` |
@@ -210,6 +326,11 @@ Blocks, in `caber_read`:
 | bias settling after vdd reaches 1.5 V | 1.97 us | 2.91 us | 1.41 us | 2.01 us | `bias_startup` |
 | vcm / vdd | 0.491 | 0.482 | 0.495 | 0.480 | `bias_startup` |
 | v1, v2 from the rails after 8 reset cycles, from vcm (own row: 5 mV) | 1.8 mV | 4.9 mV | 2.5 mV | 2.0 mV | `reset_recovery` |
+
+The noise row comes from `signoff sim signoff/caber_read.toml int1_ac --samples 0` at each
+corner on commit ab1b986 (extracted), which runs `.noise` with q low and again with q high,
+when Ispan flows into v1. On the larger figure the int1_noise row is missed at tt and
+ss_cold, and it stands in `signoff/pending` (design notes, Feedback).
 
 Extracted against schematic (extracted first):
 
@@ -245,30 +366,54 @@ The third circuit fault, `i2_copy_one_unit`, is the one that moves a figure of t
 draws I2's copy in the feedback as one Ispan copy unit (W 0.5 um instead of 3.2 um) in
 schematic and layout alike, which cuts I2 from 0.79 to 0.15 of Ispan at tt (`feedback_dc`),
 and the loop model reads the smaller I2 from its block run. The loop then falls into long
-limit cycles. In the CI run the `model` bench on the patched extractions gave fit errors of
-4.7, 6.0, 7.3 and 0.7 counts at tt, ss_cold, ff_hot and ss_low_rc, so `transfer_fit`
-catches it at three corners. At ss_low_rc the rail margin fell to 0.07 V.
+limit cycles. In the CI run of 207360a the `model` bench on the patched extractions gave
+transistor fit errors of 4.7, 6.0, 7.3 and 0.7 counts at tt, ss_cold, ff_hot and ss_low_rc.
+The fault is now aimed at the `loop` bench, which has no transistor sense. On a patched copy
+of commit cdbccf8 (`signoff sim signoff/caber_read.toml loop` at each corner, extracted), the
+comparator offset at either end of its row moved the model's count by 14, 8, 12 and 11
+counts, against 0, 1, 1 and 1 without the patch, so `comparator_offset_counts` catches it at
+every corner. The model's own transfer fit read 2.7, 5.2, 2.1 and 4.7 counts, against 0.4,
+0.6, 0.8 and 0.6.
 
 Time: one extracted channel run took 331 to 373 s of CPU for its 17.8 us, so one sense
 (1.58 us) takes about 30 s. CI's wall time was 1533 s on this 8-core machine (`.ci/run`
-prints it), of which the planted faults took 325 s. The `model` bench runs its transistor
+prints it, and now the CPU time that CI used as well), of which the planted faults took
+325 s. The `model` bench runs its transistor senses side by side, five decks at a time,
+and took 4.3 to 4.4 minutes a corner in that run (2.7 minutes at tt with the machine to
+itself).
+
+The same machine later ran slower. There, at tt, the old 17.8 us channel deck took 974 s
+of transient CPU time (`signoff sim signoff/caber_read.toml channel --corner tt --samples
+0` on commit 4415d2f), and the deck from the supply ramp 1049 s for 22.4 us (`make
+channel` on the deck of commit 8948933 with its end at 22.4 us instead of 22.1), so a
+channel run costs about 8 % more and the four power-up runs are gone.
+prints it), of which the planted faults took 325 s. The `loop` bench took 262 to 355 s of
+CPU a corner (3.3 to 4.4 minutes of wall time, patched and unpatched, one corner at a time on
+a shared machine), of which the `comparator` block run is about three minutes, against 751 s
+for the `model` bench at tt. The `model` bench runs its transistor
 senses side by side, five decks at a time, and took 4.3 to 4.4 minutes a corner in that run
 (2.7 minutes at tt with the machine to itself).
 
 ## Running it
 
 Two commands cover the usual work. The first simulates the whole channel at the typical
-corner (the start-up search, then P and AP cells of both banks) on the drawn blocks'
-extractions. It takes about seven minutes and prints the trim code, the reference count and the four cells' counts as a
-table. It exits 0 whenever the channel ran to its end; rows are judged by the second
-command.
+corner (the supply ramp, 5 us of reset, the start-up search, then P and AP cells of both
+banks) on the drawn blocks' extractions. It prints a line as the reset is released and as
+each sense ends, with the sense, its count, the trim code and the simulated time, then the
+trim code, the reference count and the four cells' counts as a table. It exits 0 whenever
+the channel ran to its end; rows are judged by the second command. On this machine it took
+18 minutes beside another channel run and 24 minutes on a busy machine, and the first line
+comes after about a fifth of that.
 
 ```
 make channel
 ```
 
 The second builds everything, installs the Python packages in `requirements.txt`, and
-passes the tests, which include `signoff run` on every configuration in `signoff/`:
+passes the tests, which include `signoff run` on every configuration in `signoff/`. The
+configurations run side by side: `caber_read` on eight cores, and the others one after
+another on the eighth. Each writes its log to `build/signoff_logs/`, and the logs are
+printed in turn once every run has ended:
 
 ```
 make test
