@@ -14,7 +14,7 @@ DATASHEET_RUN := build/datasheet
 DATASHEET_CORNERS := tt,ss_cold,ff_hot,ss_cold_passives_low
 DATASHEET_JOBS ?= 4
 
-.PHONY: all rtl layout extracted layout-picture datasheet channel crossings idle-sense temperature temperature-model logic-bench python-packages model-tests signoff test clean
+.PHONY: all rtl layout extracted layout-picture datasheet channel crossings idle-sense temperature temperature-model bank-model logic-bench python-packages model-tests signoff test clean
 
 all: rtl
 
@@ -89,6 +89,28 @@ temperature-model: layout extracted
 		|| { tail -20 $(DRIFT)/blocks.txt; exit 1; }
 	cp $(DRIFT)/model_drift.txt records/temperature/model_drift.txt
 	cat records/temperature/model_drift.txt
+
+# block figures and mismatch samples at tt, then 8 and 64 columns reading 10,000 cells of each
+# bank on the loop model, outside CI. A missed row (signoff's exit 1) does not stop this target,
+# but any other exit and a missing or garbled figure do.
+BANK := build/bank_model
+BANK_RUNS := loop:0 int1_ac:30 comparator:10 feedback_dc:10
+bank-model: layout extracted
+	rm -rf $(BANK)
+	mkdir -p $(BANK)
+	@echo "Loop bench and mismatch samples at tt on 2 cores (about 10 minutes), then the bank model (about 8)."
+	@for run in $(BANK_RUNS); do \
+		bench=$${run%%:*}; samples=$${run#*:}; status=0; \
+		signoff sim signoff/caber_read.toml $$bench --corner tt --samples $$samples -j 2 \
+			--out $(BANK)/$$bench > $(BANK)/$$bench.txt 2>&1 || status=$$?; \
+		if [ $$status -gt 1 ]; then tail -20 $(BANK)/$$bench.txt; exit 1; fi; \
+	done
+	$(PYTHON) -m model.bank $(BANK)/loop/spec/loop/tt $(BANK)/int1_ac/spec/int1_ac \
+		$(BANK)/comparator/spec/comparator $(BANK)/feedback_dc/spec/feedback_dc -j 2 \
+		--commit "$$(git describe --always --dirty 2>/dev/null || echo unknown)" > $(BANK)/bank_model.txt
+	mkdir -p records/bank
+	cp $(BANK)/bank_model.txt records/bank/bank_model.txt
+	cat records/bank/bank_model.txt
 
 # drawn blocks, from the kit's device generators in Magic
 DRAWN := caber_int2 caber_feedback caber_int1

@@ -12,6 +12,7 @@ from .static import TARGET, binary_search
 PERIOD = 10e-9
 STEPS_PER_PERIOD = 40
 RESET_LAG = 0.5e-9
+RESET_CYCLES = 8
 WARMUP = 50
 DECISIONS = 100
 # one Ornstein-Uhlenbeck process a decade makes the flicker noise, from well below one sense to far above the loop
@@ -159,34 +160,47 @@ class LoopModel:
         """Small-signal gm1 in S at an input."""
         return np.interp(vin_mv, self.parameters.input_mv, self.slopes) * 1e-6
 
-    def senses(self, vin_mv, code, noise_seed=None, keep_waves=False):
-        """Counts of one sense at each input (mV), all at one code, run side by side.
+    def senses(self, vin_mv, code, noise_seed=None, keep_waves=False, decisions=DECISIONS, previous_mv=None,
+               int1_offset_mv=0.0, ispan_gain=1.0, comparator_shift_mv=0.0):
+        """Counts of one sense at each input (mV), counted over that many decisions, run side by side.
 
-        With a seed, each sense gets its own draw of int1's input noise. Returns counts and
-        the time from release to the first high decision (s); with keep_waves, also the time
-        axis and v1, v2 (mV about vcm) and q of the first sense.
+        The code, int1's input offset, the gain of Ispan and the shift of the comparator's
+        offset are one value for all senses or one for each. With a seed, each sense gets its
+        own draw of int1's input noise. With previous_mv, int1's input steps from that level
+        to vin as the reset begins, and int1's lag carries the step through the reset and past
+        the release. Returns counts and the time from release to the first high decision (s);
+        with keep_waves, also the time axis and v1, v2 (mV about vcm) and q of the first sense.
         """
         p = self.parameters
         vin = np.atleast_1d(np.asarray(vin_mv, dtype=float))
-        if not 0 <= code <= 31:
+        codes = np.broadcast_to(np.asarray(code), vin.shape)
+        if not np.all((codes >= 0) & (codes <= 31) & (codes == np.round(codes))):
             raise ValueError("code must lie in 0 to 31")
+        if decisions != int(decisions) or decisions < 1:
+            raise ValueError("the number of counted decisions must be a positive whole number")
+        codes = codes.astype(int)
         count = vin.size
         dt = PERIOD / STEPS_PER_PERIOD
-        edges = WARMUP + DECISIONS
+        edges = WARMUP + int(decisions)
         first_edge = int(round((PERIOD - RESET_LAG) / dt))
         total = first_edge + (edges - 1) * STEPS_PER_PERIOD + STEPS_PER_PERIOD // 2 + 1
         delay_steps = max(1, int(round(p.comparator_delay_ns * 1e-9 / dt)))
 
-        ispan, isink, i2 = p.ispan_na[code] * 1e-9, p.isink_na[code] * 1e-9, p.i2_na[code] * 1e-9
+        ispan = p.ispan_na[codes] * 1e-9 * ispan_gain
+        isink, i2 = p.isink_na[codes] * 1e-9, p.i2_na[codes] * 1e-9
         v1 = np.full(count, p.reset_v1_mv * 1e-3)
         v2 = np.full(count, p.reset_v2_mv * 1e-3)
         lagged_v1 = v1.copy()
-        pulled = self.int1_current(vin)
+        seen = vin + int1_offset_mv
+        pulled = self.int1_current(seen)
         lagged_pulled = pulled.copy()
-        gm1_at_input = self.int1_slope(vin)
+        if previous_mv is not None and self.tau1 > 0:
+            owed = self.int1_current(np.asarray(previous_mv, dtype=float) + int1_offset_mv) - pulled
+            lagged_pulled = pulled + owed * math.exp(-RESET_CYCLES * PERIOD / self.tau1)
+        gm1_at_input = self.int1_slope(seen)
         v1_low, v1_high = (limit * 1e-3 for limit in p.int1_swing_mv)
         v2_low, v2_high = (limit * 1e-3 for limit in p.int2_swing_mv)
-        offset = p.comparator_offset_mv * 1e-3
+        offset = (p.comparator_offset_mv + np.asarray(comparator_shift_mv, dtype=float)) * 1e-3
         half_hysteresis = p.comparator_hysteresis_mv * 0.5e-3
         lag1 = 1 - math.exp(-dt / self.tau1) if self.tau1 > 0 else 1.0
         lag2 = 1 - math.exp(-dt / self.tau2) if self.tau2 > 0 else 1.0

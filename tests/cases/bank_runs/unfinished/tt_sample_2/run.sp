@@ -1,0 +1,3 @@
+Circuit: int1_ac
+
+timestep too small
