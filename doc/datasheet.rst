@@ -207,6 +207,51 @@ balance, printed beside it, lies between them there (92.1 at ss_cold).
 The histograms are 64 model senses a level with int1's noise, seeded. Neighbouring 1 mV
 levels never overlap; the least gap between them is 2 counts at every corner.
 
+Bank reads
+----------
+
+A bank of columns on one bias reads each cell in one of two ways. The plain read compares
+one count with a fixed threshold, and a count below it reads AP. The self-referenced read is
+destructive. It senses the cell as it is (A), writes it P, senses it again (B) and reads AP
+when B - A is at least its threshold, so the spread of the P resistance across the array
+drops out and only the cell's own TMR is left. The logic offers 100, 200 or 400 counted
+decisions (1, 2 or 4 us, 4, 8 or 16 counts a millivolt), and the default is 2 us with
+B - A >= 7 counts read as AP.
+
+The table gives the misreads of 10,000 cells of each bank (P read as AP / AP read as P) on
+8 and 64 columns. Each column has its own int1 offset, Ispan gain and comparator offset,
+drawn with sigmas of 0.51 mV, 8.1 % and 1.23 mV, and its own code from the search. The
+cells have a P resistance of 100 kohm (large bank) or 200 kohm (small bank) that spreads by
+5 % across the array, and a TMR of 30 % that spreads by 2 % from cell to cell. The plain
+threshold is the one with the fewest misreads on each run's own cells. The gap is the
+least B - A of an AP cell less the greatest of a P cell.
+
+=====  =======  ======  ========  ===============  =======
+bank   columns  length  plain     self-referenced  gap
+=====  =======  ======  ========  ===============  =======
+large  8        1 us    32 / 26   0 / 0            2.50 mV
+large  8        2 us    19 / 31   0 / 0            2.75 mV
+large  8        4 us    21 / 28   0 / 0            2.88 mV
+large  64       1 us    35 / 23   0 / 0            2.25 mV
+large  64       2 us    22 / 25   0 / 0            2.62 mV
+large  64       4 us    25 / 23   0 / 0            2.75 mV
+small  8        1 us    14 / 76   0 / 0            1.00 mV
+small  8        2 us    21 / 57   0 / 0            1.12 mV
+small  8        4 us    28 / 43   0 / 0            1.31 mV
+small  64       1 us    103 / 47  0 / 0            0.75 mV
+small  64       2 us    21 / 103  0 / 0            1.25 mV
+small  64       4 us    54 / 63   0 / 0            1.38 mV
+=====  =======  ======  ========  ===============  =======
+
+Both senses step off the 16 mV reference as their reset begins. On the model int1's lag is
+26.7 ns, so 5 % of the step is left at the release, and the step moves no count by more
+than one, in each sense and in B - A alike. The self-referenced read misreads no cell at
+any length. 2 us is the shortest length that leaves at least 1 mV between the states in
+every run, which keeps half a millivolt on each side of the threshold. Every figure comes
+from the **model**, with block figures from extracted int1, int2 and feedback and from the
+bias and comparator schematics at tt, in one run of ``make bank-model`` on commit bc28735
+(``records/bank/bank_model.txt``).
+
 Sense timing
 ------------
 

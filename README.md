@@ -434,6 +434,7 @@ Runs too long for CI are make targets whose results are kept in `doc/` or `recor
 | `make idle-sense` | P 200k after a short gap and after 20 us of idle, four mismatch samples | Idle sense |
 | `make temperature` | the start-up search at 0 C, then that code restored with trim_load at 70 C and both banks sensed, at tt | `records/temperature/` |
 | `make temperature-model` | the model bench at 0 C and 70 C, then the loop model over a ramp from 0 to 70 C and back, with and without tracking | `records/temperature/model_drift.txt` |
+| `make bank-model` | the loop bench and the mismatch samples of int1_ac, the comparator and feedback_dc at tt, then 8 and 64 columns reading 10,000 cells of each bank on the loop model, plainly and self-referenced, at 1, 2 and 4 us | `records/bank/bank_model.txt` |
 | `make datasheet` | the model bench at the four CI corners, then `doc/plots.py` on that run, which prints each plot's source | the plots of the [datasheet](doc/datasheet.rst) |
 
 `make temperature` covers DR-6, the drift of the trim with temperature. It runs the
@@ -468,6 +469,28 @@ down to 0 C, so a code holds within about ±29 K of its search on the model. The
 drift faster than the model (6 counts on the reference over 70 K at code 14, against 4 at
 code 15), so their hold range will be shorter. The model's part of the run took 37 s of
 CPU time.
+
+`make bank-model` reads a bank of columns on one bias on the loop model (`model/bank.py`).
+Each column draws its own int1 offset, Ispan gain and comparator offset from normal
+distributions whose sigmas are those of the mismatch samples at tt, and searches its own
+code on the reference. The cells of each bank, 10,000 of them, have a P resistance that
+spreads by 5 % (one sigma) across the array and a TMR of 30 % that spreads by 2 % from cell
+to cell. They are spread over the columns and read two ways at 1, 2 and 4 us, every sense
+with int1's noise and stepping off the 16 mV reference at the start of its reset. The plain
+read compares the count with a fixed threshold. The self-referenced read senses the cell (A),
+writes it P, senses it again (B) and reads AP when B - A reaches its threshold. Its figures
+come from the **model**, with block figures from extracted int1, int2 and feedback and from
+the bias and comparator schematics, in one run of `make bank-model` on commit bc28735, which
+wrote `records/bank/bank_model.txt`. The sigmas are 0.51 mV for int1's offset (30 samples),
+8.1 % for Ispan at code 12 and 1.23 mV for the comparator's offset (10 samples each). Every
+sample draws the bias's mismatch too, so the Ispan spread is an upper bound for the columns
+of one bias. The plain read misreads 47 to 150 cells of 10,000 even with the threshold that
+suits each run best, and reading longer does not help, because the spread of the cells
+themselves sets it. The self-referenced read misreads none at any length. We take 2 us as
+the default with B - A >= 7 counts read as AP, because it is the shortest length that leaves
+at least 1 mV between the two states' B - A in every run (at 1 us the small bank on 64
+columns leaves 0.75 mV). The whole target took 15 minutes on 2 cores of a busy machine, of
+which the model took 5.
 
 Benches are in `benches/`, the model and its search in `model/`, the logic's flow script in
 `flow/`, and the records' configuration in `records/`. The design review, the design notes
