@@ -28,26 +28,38 @@ module channel_host #(
   logic [2:0] reads;
   logic       ready_seen;
   logic       ready_once;
-  logic [7:0] control_count;
+  logic [8:0] control_count;
+  logic       write_p, write_error, bit_valid;
+  logic [0:0] write_ap, bits;
   int         senses;
 
   caber_control control (
       .clk,
       .rst_n,
       .start,
-      .trim_load(TRIM_LOAD != 0),
-      .trim_in  (5'(TRIM_IN)),
+      .length    (2'd0),
+      .selfref   (1'b0),
+      .threshold (7'd0),
+      .trim_load (TRIM_LOAD != 0),
+      .trim_in   (5'(TRIM_IN)),
       .q,
-      .count    (control_count),
+      .count     (control_count),
       .trim,
       .ready,
       .cal,
-      .rst_int
+      .rst_int,
+      .write_p,
+      .write_ap,
+      .write_done(1'b0),
+      .write_error,
+      .bits,
+      .bit_valid
   );
 
   // The restore check raises no ready of its own, so with TRIM_LOAD count shows the
   // logic's last sensed count until the first ready, and the check's count can be read.
-  assign count = TRIM_LOAD != 0 && !(ready || ready_once) ? control.last_count : control_count;
+  // The harness takes 8 bits, which hold any count at the 1 us length used here.
+  assign count = TRIM_LOAD != 0 && !(ready || ready_once) ? control.last_count[0][7:0] : control_count[7:0];
 
   initial begin
     hold        = '0;

@@ -3,6 +3,7 @@ export DESIGN_NICKNAME = caber_control
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(FLOW_PROJECT)/rtl/caber_control.sv
+export VERILOG_TOP_PARAMS = COLUMNS 8
 export SDC_FILE = $(FLOW_PROJECT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc

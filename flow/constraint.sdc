@@ -6,10 +6,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # q is decided on the rising edge and taken on the falling one, 5 ns later
-set_input_delay 3.0 -clock clk [get_ports q]
-set_input_delay -min 0.5 -clock clk [get_ports q]
+set_input_delay 3.0 -clock clk [get_ports {q[*]}]
+set_input_delay -min 0.5 -clock clk [get_ports {q[*]}]
 
-set user_inputs [get_ports {start trim_load trim_in[*]}]
+set user_inputs [get_ports {start length[*] selfref threshold[*] trim_load trim_in[*] write_done}]
 set_input_delay 2.0 -clock clk $user_inputs
 set_input_delay -min 0.2 -clock clk $user_inputs
 set_input_delay 2.0 -clock clk [get_ports rst_n]

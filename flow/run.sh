@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# caber_control through the stock OpenROAD flow on sky130hd, then slack at each corner.
+# caber_control through the stock OpenROAD flow on sky130hd, then slack at each corner and area.
 set -euo pipefail
 project=$(cd "$(dirname "$0")/.." && pwd)
 work="$project/build/flow"
@@ -10,7 +10,7 @@ export FLOW_PROJECT="$project"
 export WORK_HOME="$work"
 export TMPDIR=/tmp
 make -C "$FLOW_HOME" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$project/flow/config.mk" \
-  NUM_CORES="$(nproc)" > "$work/flow.log" 2>&1 || { tail -30 "$work/flow.log"; exit 1; }
+  NUM_CORES="${NUM_CORES:-$(nproc)}" > "$work/flow.log" 2>&1 || { tail -30 "$work/flow.log"; exit 1; }
 
 results="$work/results/sky130hd/caber_control/base"
 logs="$work/logs/sky130hd/caber_control/base"
@@ -30,3 +30,8 @@ setup=$(worst corner_setup_ns) || { echo "a corner gave no setup slack"; exit 1;
 hold=$(worst corner_hold_ns) || { echo "a corner gave no hold slack"; exit 1; }
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
+
+# standard cell area of the finished block, from the final report
+area=$(grep -h -A3 "finish report_design_area" "$logs"/6_report.log | grep -oE "Design area [0-9.]+" | grep -oE "[0-9.]+$" | tail -1)
+[ -n "$area" ] || { echo "no design area in the final report"; exit 1; }
+echo "area_um2 = $area"

@@ -1,15 +1,16 @@
-// Sense counter, start-up trim search and background tracking of the caber-read channel.
-// A sense holds the integrators in reset for 8 cycles, lets the loop settle for 50 and
-// counts the comparator's decisions over the next 100, so the count is the decimated output.
-// After reset the trim code is found by a 5-step binary search on the reference plus one
-// sense of the neighbouring code, or restored from trim_in and checked by one reference sense.
-// Because the scale drifts with temperature, a reference sense falls due after TRACK_SENSES
-// user senses or TRACK_CYCLES cycles, runs at the next start ahead of the user's sense, and
-// moves the code one step whenever it reads outside TRACK_LOW to TRACK_HIGH.
-// Every output comes straight from a flip-flop, so the integrator reset never glitches.
+// Sense counter, start-up trim search, background tracking and self-referenced read for a
+// bank of caber-read columns that share one clock, one cal and one integrator reset.
+// A sense holds the integrators in reset for 8 cycles, lets the loops settle for 50 and
+// counts each column's decisions over the next 100, 200 or 400, so each count is its
+// column's decimated output. After reset every column finds its own trim code by a 5-step
+// binary search on the reference plus one neighbour sense, all columns at once, or restores
+// it from trim_in and checks it with one reference sense. Tracking repeats the reference
+// sense in the background, and a self-referenced read senses the cells (A), writes them all
+// P, senses again (B) and writes back the columns whose count rose by threshold or more.
 `timescale 1ns / 1ps
 
 module caber_control #(
+    parameter int COLUMNS       = 1,
     parameter int RESET_CYCLES  = 8,
     parameter int WARMUP_CYCLES = 50,
     parameter int COUNT_CYCLES  = 100,
@@ -18,34 +19,65 @@ module caber_control #(
     parameter int TRACK_SENSES  = 1024,
     parameter int TRACK_CYCLES  = 2 ** 20,
     parameter int TRACK_LOW     = 72,
-    parameter int TRACK_HIGH    = 76
+    parameter int TRACK_HIGH    = 76,
+    parameter int SETTLE_CYCLES = 20,
+    parameter int WRITE_CYCLES  = 1000
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       start,
-    input  logic       trim_load,
-    input  logic [4:0] trim_in,
-    input  logic       q,
-    output logic [7:0] count,
-    output logic [4:0] trim,
-    output logic       ready,
-    output logic       cal,
-    output logic       rst_int
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 start,
+    input  logic [1:0]           length,
+    input  logic                 selfref,
+    input  logic [6:0]           threshold,
+    input  logic                 trim_load,
+    input  logic [5*COLUMNS-1:0] trim_in,
+    input  logic [COLUMNS-1:0]   q,
+    output logic [9*COLUMNS-1:0] count,
+    output logic [5*COLUMNS-1:0] trim,
+    output logic                 ready,
+    output logic                 cal,
+    output logic                 rst_int,
+    output logic                 write_p,
+    output logic [COLUMNS-1:0]   write_ap,
+    input  logic                 write_done,
+    output logic                 write_error,
+    output logic [COLUMNS-1:0]   bits,
+    output logic                 bit_valid
 );
 
-  localparam int SENSE_CYCLES = RESET_CYCLES + WARMUP_CYCLES + COUNT_CYCLES;
+  localparam int LAST_CYCLE   = RESET_CYCLES + WARMUP_CYCLES + 4 * COUNT_CYCLES;
+  localparam int CYCLE_BITS   = $clog2(LAST_CYCLE + 1);
+  localparam int TALLY_BITS   = $clog2(4 * COUNT_CYCLES + 1);
   localparam int SENSE_BITS   = $clog2(TRACK_SENSES + 1);
-  localparam int CYCLE_BITS   = $clog2(TRACK_CYCLES + 1);
+  localparam int ELAPSED_BITS = $clog2(TRACK_CYCLES + 1);
+  localparam int TIMER_BITS   = $clog2((SETTLE_CYCLES > WRITE_CYCLES ? SETTLE_CYCLES : WRITE_CYCLES) + 1);
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     BOOT,
     SEARCH,
     NEIGHBOUR,
     RESTORE,
     IDLE,
     TRACK,
-    USER
+    USER,
+    SETTLE_A,
+    SENSE_A,
+    WRITE_P,
+    SETTLE_B,
+    SENSE_B,
+    WRITE_AP,
+    SETTLE_END
   } state_t;
+
+  typedef logic [COLUMNS-1:0][8:0] counts_t;
+  typedef logic [COLUMNS-1:0][4:0] codes_t;
+
+  // registered outputs, a row per column
+  counts_t count_out;
+  codes_t  code;
+
+  assign count = count_out;
+  assign trim  = code;
 
   // reset release synchroniser
   logic rst_sync1, rst_sync;
@@ -60,31 +92,48 @@ module caber_control #(
     end
   end
 
-  // The comparator decides on the rising edge, so its decision is taken half a
-  // period later, when it has settled for both the feedback and the counter.
-  logic q_sample;
+  // The comparators decide on the rising edge, so their decisions are taken half a
+  // period later, when they have settled for both the feedback and the counter.
+  logic [COLUMNS-1:0] q_sample;
 
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) q_sample <= 1'b0;
+    if (!rst_n) q_sample <= '0;
     else q_sample <= q;
   end
 
   // sense sequencer
-  state_t      state;
-  logic        sensing;
-  logic [7:0]  cycle;
-  logic [6:0]  tally;
-  logic        sense_done;
-  logic [7:0]  last_count;
+  state_t                  state;
+  logic                    sensing;
+  logic [CYCLE_BITS-1:0]   cycle;
+  logic [COLUMNS-1:0][TALLY_BITS-1:0] tally;
+  logic                    sense_done;
+  counts_t                 last_count;
+  logic [1:0]              span;
+  logic                    self_referenced;
+  logic [TIMER_BITS-1:0]   timer;
 
   // search registers
-  logic [2:0]  bit_index;
-  logic [4:0]  saved_code;
-  logic [7:0]  saved_count;
+  logic [2:0]         bit_index;
+  codes_t             saved_code;
+  counts_t            saved_count;
+  logic [COLUMNS-1:0] stepped;
+  logic [COLUMNS-1:0] held;
 
-  wire         counting = sensing && cycle > RESET_CYCLES + WARMUP_CYCLES;
-  wire  [7:0]  sensed = {1'b0, tally} + {7'd0, counting & q_sample};
-  wire         begin_sense;
+  // self-referenced read
+  counts_t first_count;
+  logic    write_done_last;
+
+  // Search and tracking senses always count COUNT_CYCLES decisions. A user sense counts
+  // 1, 2 or 4 times that, and length 3 is taken as 2 because only span[1] is decoded then.
+  wire user_sense = state == USER || state == SENSE_A || state == SENSE_B;
+  wire [CYCLE_BITS-1:0] end_cycle =
+      !user_sense ? CYCLE_BITS'(RESET_CYCLES + WARMUP_CYCLES + COUNT_CYCLES)
+      : span[1]   ? CYCLE_BITS'(RESET_CYCLES + WARMUP_CYCLES + 4 * COUNT_CYCLES)
+      : span[0]   ? CYCLE_BITS'(RESET_CYCLES + WARMUP_CYCLES + 2 * COUNT_CYCLES)
+      :             CYCLE_BITS'(RESET_CYCLES + WARMUP_CYCLES + COUNT_CYCLES);
+
+  wire counting = sensing && cycle > RESET_CYCLES + WARMUP_CYCLES;
+  wire begin_sense;
 
   // rst_int is registered with the cycle count it belongs to: high while idle and for
   // the first RESET_CYCLES cycles of a sense, low until the sense ends.
@@ -107,13 +156,15 @@ module caber_control #(
         tally   <= '0;
         rst_int <= 1'b1;
       end else if (sensing) begin
-        cycle   <= cycle + 8'd1;
-        rst_int <= cycle + 8'd1 < RESET_CYCLES;
-        if (counting) tally <= sensed[6:0];
-        if (cycle == SENSE_CYCLES[7:0]) begin
+        cycle   <= cycle + 1'b1;
+        rst_int <= cycle + 1'b1 < RESET_CYCLES;
+        for (int column = 0; column < COLUMNS; column++) begin
+          if (counting) tally[column] <= tally[column] + q_sample[column];
+          if (cycle == end_cycle) last_count[column] <= 9'(tally[column] + q_sample[column]);
+        end
+        if (cycle == end_cycle) begin
           sensing    <= 1'b0;
           sense_done <= 1'b1;
-          last_count <= sensed;
           rst_int    <= 1'b1;
         end
       end
@@ -121,84 +172,136 @@ module caber_control #(
   end
 
   // sequencer
-  function automatic logic [7:0] distance(input logic [7:0] value);
-    return value >= TARGET ? value - TARGET[7:0] : TARGET[7:0] - value;
+  function automatic logic [8:0] distance(input logic [8:0] value);
+    return value >= TARGET ? value - 9'(TARGET) : 9'(TARGET) - value;
   endfunction
 
-  wire searching = state == SEARCH || state == NEIGHBOUR || state == RESTORE;
-  wire closer    = distance(last_count) < distance(saved_count)
-                   || distance(last_count) == distance(saved_count) && trim < saved_code;
+  // A higher code gives more feedback current and a lower count, so a count at or above
+  // the target keeps the bit.
+  function automatic logic [4:0] search_step(input logic [4:0] value, input logic [8:0] reference,
+                                             input logic [2:0] index);
+    return (reference >= TARGET ? value : value & ~(5'd1 << index)) | 5'd1 << (index - 3'd1);
+  endfunction
 
-  // A user sense that follows a tracking sense begins on the cycle after it, from USER.
-  assign begin_sense = state == IDLE && start
-                       || (searching || state == TRACK || state == USER) && !sensing && !sense_done;
+  function automatic logic at_end(input logic [4:0] value, input logic [8:0] reference);
+    return reference >= TARGET ? value == 5'd31 : value == 5'd0;
+  endfunction
+
+  logic [COLUMNS-1:0] closer, restored, edge_code, read_ap;
+
+  always_comb begin
+    for (int column = 0; column < COLUMNS; column++) begin
+      closer[column] = distance(last_count[column]) < distance(saved_count[column])
+                       || distance(last_count[column]) == distance(saved_count[column])
+                          && code[column] < saved_code[column];
+      restored[column]  = distance(last_count[column]) <= RESTORE_SLACK;
+      edge_code[column] = held[column] || at_end(code[column], last_count[column]);
+      read_ap[column]   = $signed({1'b0, last_count[column]}) - $signed({1'b0, first_count[column]})
+                          >= $signed({3'b000, threshold});
+    end
+  end
+
+  wire searching = state == SEARCH || state == NEIGHBOUR || state == RESTORE;
+  wire settling  = state == SETTLE_A || state == SETTLE_B;
+  wire settled   = timer == TIMER_BITS'(SETTLE_CYCLES - 1);
+  wire write_end = timer == TIMER_BITS'(WRITE_CYCLES - 1);
+  wire acknowledged = write_done && !write_done_last;
 
   // Both tracking counts restart at every trim event (the end of the search or restore, or
-  // a tracking sense), because they are held at zero in every state but IDLE and USER.
-  logic [SENSE_BITS-1:0] user_senses;
-  logic [CYCLE_BITS-1:0] elapsed;
+  // a tracking sense), because they are held at zero through those states.
+  logic [SENSE_BITS-1:0]   user_senses;
+  logic [ELAPSED_BITS-1:0] elapsed;
 
-  wire senses_due = user_senses == TRACK_SENSES[SENSE_BITS-1:0];
-  wire cycles_due = elapsed == TRACK_CYCLES[CYCLE_BITS-1:0];
+  wire senses_due   = user_senses == TRACK_SENSES[SENSE_BITS-1:0];
+  wire cycles_due   = elapsed == TRACK_CYCLES[ELAPSED_BITS-1:0];
+  wire tracking_due = senses_due || cycles_due;
+  wire trim_event   = state == BOOT || searching || state == TRACK;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       user_senses <= '0;
       elapsed     <= '0;
-    end else if (state != IDLE && state != USER) begin
+    end else if (trim_event) begin
       user_senses <= '0;
       elapsed     <= '0;
     end else begin
-      if (state == USER && sense_done && !senses_due) user_senses <= user_senses + 1'b1;
+      if (user_sense && sense_done && !senses_due) user_senses <= user_senses + 1'b1;
       if (!cycles_due) elapsed <= elapsed + 1'b1;
     end
   end
 
+  // A user sense that follows a tracking sense begins on the cycle after it, from USER.
+  // Senses A and B begin as their settling ends, on the edge where cal falls.
+  assign begin_sense = state == IDLE && start && (!selfref || tracking_due)
+                       || (searching || state == TRACK || state == USER) && !sensing && !sense_done
+                       || settling && settled;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) write_done_last <= 1'b0;
+    else write_done_last <= write_done;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state       <= BOOT;
-      bit_index   <= 3'd4;
-      saved_code  <= '0;
-      saved_count <= '0;
-      trim        <= 5'b10000;
-      count       <= '0;
-      ready       <= 1'b0;
-      cal         <= 1'b0;
+      state           <= BOOT;
+      bit_index       <= 3'd4;
+      saved_code      <= '0;
+      saved_count     <= '0;
+      stepped         <= '0;
+      held            <= '0;
+      code            <= {COLUMNS{5'b10000}};
+      count_out       <= '0;
+      ready           <= 1'b0;
+      cal             <= 1'b0;
+      span            <= '0;
+      self_referenced <= 1'b0;
+      timer           <= '0;
+      first_count     <= '0;
+      write_p         <= 1'b0;
+      write_ap        <= '0;
+      write_error     <= 1'b0;
+      bits            <= '0;
+      bit_valid       <= 1'b0;
     end else if (!rst_sync) begin
       state <= BOOT;
     end else begin
+      if (settling || state == SETTLE_END || state == WRITE_P || state == WRITE_AP) timer <= timer + 1'b1;
+
       case (state)
         BOOT: begin
           cal       <= 1'b1;
           bit_index <= 3'd4;
+          held      <= '0;
           if (trim_load) begin
-            trim  <= trim_in;
+            code  <= trim_in;
             state <= RESTORE;
           end else begin
-            trim  <= 5'b10000;
+            code  <= {COLUMNS{5'b10000}};
             state <= SEARCH;
           end
         end
 
-        // A higher code gives more feedback current and a lower count, so a
-        // count at or above the target keeps the bit. After bit 0 the code c
-        // with the last count at or above the target and c + 1 are known, and
-        // whichever of them was not sensed last is sensed next.
+        // After bit 0 each column knows its code c with the last count at or above the target
+        // and c + 1, and senses whichever of them it did not sense last. Columns at an end of
+        // the code, or held from the restore, sense again at their own code and keep it.
         SEARCH: if (sense_done) begin
           if (bit_index != 3'd0) begin
-            trim      <= (last_count >= TARGET ? trim : trim & ~(5'd1 << bit_index))
-                         | 5'd1 << (bit_index - 3'd1);
+            for (int column = 0; column < COLUMNS; column++)
+              if (!held[column]) code[column] <= search_step(code[column], last_count[column], bit_index);
             bit_index <= bit_index - 3'd1;
           end else begin
-            saved_code  <= trim;
+            saved_code  <= code;
             saved_count <= last_count;
-            if (last_count >= TARGET ? trim == 5'd31 : trim == 5'd0) begin
-              state <= IDLE;
-              cal   <= 1'b0;
-              ready <= 1'b1;
-              count <= last_count;
+            stepped     <= ~edge_code;
+            if (&edge_code) begin
+              state     <= IDLE;
+              cal       <= 1'b0;
+              ready     <= 1'b1;
+              count_out <= last_count;
             end else begin
-              trim  <= last_count >= TARGET ? trim + 5'd1 : trim - 5'd1;
+              for (int column = 0; column < COLUMNS; column++)
+                if (!edge_code[column])
+                  code[column] <= last_count[column] >= TARGET ? code[column] + 5'd1 : code[column] - 5'd1;
               state <= NEIGHBOUR;
             end
           end
@@ -208,28 +311,45 @@ module caber_control #(
           state <= IDLE;
           cal   <= 1'b0;
           ready <= 1'b1;
-          count <= closer ? last_count : saved_count;
-          trim  <= closer ? trim : saved_code;
+          for (int column = 0; column < COLUMNS; column++) begin
+            if (stepped[column] && closer[column]) begin
+              count_out[column] <= last_count[column];
+            end else begin
+              count_out[column] <= saved_count[column];
+              code[column]      <= saved_code[column];
+            end
+          end
         end
 
-        // A restored code is kept only while the reference still reads near the
-        // target, because the scale drifts with temperature.
+        // A restored code is kept only while the reference still reads near the target,
+        // because the scale drifts with temperature. Only the columns that miss search again,
+        // while the others hold their code, so the search still takes six senses.
         RESTORE: if (sense_done) begin
-          if (distance(last_count) <= RESTORE_SLACK) begin
-            state <= IDLE;
-            cal   <= 1'b0;
-            ready <= 1'b1;
-            count <= last_count;
+          if (&restored) begin
+            state     <= IDLE;
+            cal       <= 1'b0;
+            ready     <= 1'b1;
+            count_out <= last_count;
           end else begin
-            trim  <= 5'b10000;
+            held  <= restored;
             state <= SEARCH;
+            for (int column = 0; column < COLUMNS; column++)
+              if (!restored[column]) code[column] <= 5'b10000;
           end
         end
 
         IDLE: if (start) begin
-          ready <= 1'b0;
-          if (senses_due || cycles_due) begin
+          ready           <= 1'b0;
+          write_error     <= 1'b0;
+          bit_valid       <= 1'b0;
+          span            <= length;
+          self_referenced <= selfref;
+          timer           <= '0;
+          if (tracking_due) begin
             state <= TRACK;
+            cal   <= 1'b1;
+          end else if (selfref) begin
+            state <= SETTLE_A;
             cal   <= 1'b1;
           end else begin
             state <= USER;
@@ -239,16 +359,96 @@ module caber_control #(
         // A count below the window steps the code down, because a lower code gives less
         // Ispan and a higher count. The code saturates at 0 and 31, and count is kept.
         TRACK: if (sense_done) begin
-          state <= USER;
-          cal   <= 1'b0;
-          if (last_count < TRACK_LOW && trim != 5'd0) trim <= trim - 5'd1;
-          else if (last_count > TRACK_HIGH && trim != 5'd31) trim <= trim + 5'd1;
+          timer <= '0;
+          if (self_referenced) begin
+            state <= SETTLE_A;
+          end else begin
+            state <= USER;
+            cal   <= 1'b0;
+          end
+          for (int column = 0; column < COLUMNS; column++) begin
+            if (last_count[column] < TRACK_LOW && code[column] != 5'd0) code[column] <= code[column] - 5'd1;
+            else if (last_count[column] > TRACK_HIGH && code[column] != 5'd31) code[column] <= code[column] + 5'd1;
+          end
         end
 
         USER: if (sense_done) begin
+          state     <= IDLE;
+          ready     <= 1'b1;
+          count_out <= last_count;
+        end
+
+        // Every write and its settling keep cal and rst_int high, so the bitline's excursion
+        // never reaches int1, and cal falls on the edge where sense A or B begins.
+        SETTLE_A: if (settled) begin
+          state <= SENSE_A;
+          cal   <= 1'b0;
+        end
+
+        SENSE_A: if (sense_done) begin
+          state       <= WRITE_P;
+          cal         <= 1'b1;
+          write_p     <= 1'b1;
+          timer       <= '0;
+          first_count <= last_count;
+        end
+
+        // write_done is taken on its rising edge while the request is out, so an acknowledge
+        // left high from before the request never ends a write.
+        WRITE_P: begin
+          if (acknowledged) begin
+            state   <= SETTLE_B;
+            write_p <= 1'b0;
+            timer   <= '0;
+          end else if (write_end) begin
+            state       <= IDLE;
+            write_p     <= 1'b0;
+            write_error <= 1'b1;
+            cal         <= 1'b0;
+            ready       <= 1'b1;
+          end
+        end
+
+        SETTLE_B: if (settled) begin
+          state <= SENSE_B;
+          cal   <= 1'b0;
+        end
+
+        SENSE_B: if (sense_done) begin
+          count_out <= last_count;
+          bits      <= read_ap;
+          bit_valid <= 1'b1;
+          timer     <= '0;
+          if (|read_ap) begin
+            state    <= WRITE_AP;
+            cal      <= 1'b1;
+            write_ap <= read_ap;
+          end else begin
+            state <= IDLE;
+            ready <= 1'b1;
+          end
+        end
+
+        WRITE_AP: begin
+          if (acknowledged) begin
+            state    <= SETTLE_END;
+            write_ap <= '0;
+            timer    <= '0;
+          end else if (write_end) begin
+            state       <= IDLE;
+            write_ap    <= '0;
+            write_error <= 1'b1;
+            cal         <= 1'b0;
+            ready       <= 1'b1;
+          end
+        end
+
+        // The bitline settles after the write-back before ready rises, so a sense started at
+        // once finds it at its read level.
+        SETTLE_END: if (settled) begin
           state <= IDLE;
+          cal   <= 1'b0;
           ready <= 1'b1;
-          count <= last_count;
         end
 
         default: state <= BOOT;
