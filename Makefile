@@ -14,7 +14,7 @@ DATASHEET_RUN := build/datasheet
 DATASHEET_CORNERS := tt,ss_cold,ff_hot,ss_cold_passives_low
 DATASHEET_JOBS ?= 4
 
-.PHONY: all rtl layout extracted layout-picture datasheet channel crossings idle-sense temperature temperature-model logic-bench python-packages model-tests signoff test clean
+.PHONY: all rtl layout extracted layout-picture datasheet channel crossings idle-sense temperature temperature-model logic-bench lockstep python-packages model-tests signoff test clean
 
 all: rtl
 
@@ -44,6 +44,11 @@ build/rtl/logic_tb.vvp: benches/logic_tb.sv rtl/caber_control.sv
 # self-checking logic bench and reset test, figures for signoff
 logic-bench: build/rtl/logic_tb.vvp
 	vvp -n $<
+
+# the logic at one column, length 0 and selfref 0 against the single-channel logic that the
+# transistor runs were made with, in lock-step and on the channel host's traces (about 3 minutes)
+lockstep:
+	bash benches/lockstep.sh
 
 # whole channel at typical: power-up, the search, then P and AP of both banks
 # A missed row does not stop this target; rows are judged by make test. The host prints a

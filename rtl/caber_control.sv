@@ -116,12 +116,14 @@ module caber_control #(
   logic [2:0]         bit_index;
   codes_t             saved_code;
   counts_t            saved_count;
+  logic [COLUMNS-1:0][9:0] saved_low, saved_high;
   logic [COLUMNS-1:0] stepped;
   logic [COLUMNS-1:0] held;
 
-  // self-referenced read
-  counts_t first_count;
-  logic    write_done_last;
+  // self-referenced read, with each column's count A plus the threshold
+  logic [6:0]              ap_threshold;
+  logic [COLUMNS-1:0][9:0] ap_limit;
+  logic                    write_done_last;
 
   // Search and tracking senses always count COUNT_CYCLES decisions. A user sense counts
   // 1, 2 or 4 times that, and length 3 is taken as 2 because only span[1] is decoded then.
@@ -172,10 +174,6 @@ module caber_control #(
   end
 
   // sequencer
-  function automatic logic [8:0] distance(input logic [8:0] value);
-    return value >= TARGET ? value - 9'(TARGET) : 9'(TARGET) - value;
-  endfunction
-
   // A higher code gives more feedback current and a lower count, so a count at or above
   // the target keeps the bit.
   function automatic logic [4:0] search_step(input logic [4:0] value, input logic [8:0] reference,
@@ -187,17 +185,19 @@ module caber_control #(
     return reference >= TARGET ? value == 5'd31 : value == 5'd0;
   endfunction
 
+  // The neighbour's count is closer to the target when it lies inside the window that the
+  // first count and its mirror about the target span, and ties go to the lower code. The
+  // window is registered with the first count to keep a subtraction off this path.
   logic [COLUMNS-1:0] closer, restored, edge_code, read_ap;
 
   always_comb begin
     for (int column = 0; column < COLUMNS; column++) begin
-      closer[column] = distance(last_count[column]) < distance(saved_count[column])
-                       || distance(last_count[column]) == distance(saved_count[column])
+      closer[column] = {1'b0, last_count[column]} > saved_low[column] && {1'b0, last_count[column]} < saved_high[column]
+                       || ({1'b0, last_count[column]} == saved_low[column] || {1'b0, last_count[column]} == saved_high[column])
                           && code[column] < saved_code[column];
-      restored[column]  = distance(last_count[column]) <= RESTORE_SLACK;
+      restored[column]  = last_count[column] >= TARGET - RESTORE_SLACK && last_count[column] <= TARGET + RESTORE_SLACK;
       edge_code[column] = held[column] || at_end(code[column], last_count[column]);
-      read_ap[column]   = $signed({1'b0, last_count[column]}) - $signed({1'b0, first_count[column]})
-                          >= $signed({3'b000, threshold});
+      read_ap[column]   = {1'b0, last_count[column]} >= ap_limit[column];
     end
   end
 
@@ -247,6 +247,8 @@ module caber_control #(
       bit_index       <= 3'd4;
       saved_code      <= '0;
       saved_count     <= '0;
+      saved_low       <= '0;
+      saved_high      <= '0;
       stepped         <= '0;
       held            <= '0;
       code            <= {COLUMNS{5'b10000}};
@@ -256,7 +258,8 @@ module caber_control #(
       span            <= '0;
       self_referenced <= 1'b0;
       timer           <= '0;
-      first_count     <= '0;
+      ap_threshold    <= '0;
+      ap_limit        <= '0;
       write_p         <= 1'b0;
       write_ap        <= '0;
       write_error     <= 1'b0;
@@ -292,6 +295,10 @@ module caber_control #(
           end else begin
             saved_code  <= code;
             saved_count <= last_count;
+            for (int column = 0; column < COLUMNS; column++) begin
+              saved_low[column]  <= last_count[column] >= TARGET ? 10'(2 * TARGET) - last_count[column] : 10'(last_count[column]);
+              saved_high[column] <= last_count[column] >= TARGET ? 10'(last_count[column]) : 10'(2 * TARGET) - last_count[column];
+            end
             stepped     <= ~edge_code;
             if (&edge_code) begin
               state     <= IDLE;
@@ -343,6 +350,7 @@ module caber_control #(
           write_error     <= 1'b0;
           bit_valid       <= 1'b0;
           span            <= length;
+          ap_threshold    <= threshold;
           self_referenced <= selfref;
           timer           <= '0;
           if (tracking_due) begin
@@ -390,7 +398,8 @@ module caber_control #(
           cal         <= 1'b1;
           write_p     <= 1'b1;
           timer       <= '0;
-          first_count <= last_count;
+          for (int column = 0; column < COLUMNS; column++)
+            ap_limit[column] <= {1'b0, last_count[column]} + {3'b000, ap_threshold};
         end
 
         // write_done is taken on its rising edge while the request is out, so an acknowledge
