@@ -119,19 +119,20 @@ module logic_bench #(
   endfunction
 
   // The array: it writes the cells that a request names and raises write_done for one cycle
-  // ack_delay cycles after it sees the request (never when ack_delay is 0). ack_hold keeps
-  // write_done high throughout, as an acknowledge stuck from before the request would.
+  // on the falling edge ack_delay cycles into the request, so the request stays high for
+  // ack_delay cycles (for ever when ack_delay is 0). ack_hold keeps write_done high
+  // throughout, as an acknowledge stuck from before the request would.
   int   ack_delay = 3;
   logic ack_hold = 1'b0;
   int   request_cycles = 0;
   int   writes_p = 0;
   int   writes_ap = 0;
 
-  always @(posedge clk) begin
+  always @(negedge clk) begin
     if (rst_n && (write_p || write_ap != '0)) begin
       request_cycles++;
       if (request_cycles == ack_delay) begin
-        write_done <= #1 1'b1;
+        write_done = 1'b1;
         for (int column = 0; column < COLUMNS; column++) begin
           if (write_p) cell_ap[column] = 1'b0;
           if (write_ap[column]) cell_ap[column] = 1'b1;
@@ -139,11 +140,11 @@ module logic_bench #(
         if (write_p) writes_p++;
         else writes_ap++;
       end else begin
-        write_done <= #1 ack_hold;
+        write_done = ack_hold;
       end
     end else begin
       request_cycles = 0;
-      write_done <= #1 ack_hold;
+      write_done = ack_hold;
     end
   end
 
@@ -408,14 +409,14 @@ module logic_bench #(
           cal_fall[0] == first_release);
     check($sformatf("write P %0d cycles after sense A begins", write_p_rise - cal_fall[0]),
           write_p_rise - cal_fall[0] == sense_cycles);
-    check($sformatf("write P held %0d cycles", write_p_fall - write_p_rise), write_p_fall - write_p_rise == ack_delay + 1);
+    check($sformatf("write P held %0d cycles", write_p_fall - write_p_rise), write_p_fall - write_p_rise == ack_delay);
     check($sformatf("sense B begins %0d cycles after write_done", cal_fall[1] - write_p_fall),
           cal_fall[1] - write_p_fall == dut.SETTLE_CYCLES);
     check($sformatf("bit_valid %0d cycles after sense B begins", valid_rise - cal_fall[1]),
           valid_rise - cal_fall[1] == sense_cycles);
     if (pattern != '0) begin
       check("write-back requested with bit_valid", write_ap_rise == valid_rise);
-      check($sformatf("write-back held %0d cycles", write_ap_fall - write_ap_rise), write_ap_fall - write_ap_rise == ack_delay + 1);
+      check($sformatf("write-back held %0d cycles", write_ap_fall - write_ap_rise), write_ap_fall - write_ap_rise == ack_delay);
       check($sformatf("ready %0d cycles after the write-back", ready_rise - write_ap_fall),
             ready_rise - write_ap_fall == dut.SETTLE_CYCLES && cal_fall[2] == ready_rise);
     end else begin
@@ -766,6 +767,17 @@ module logic_bench #(
     check($sformatf("threshold 127 reads every cell P (bits %b)", bits), bits == '0 && bit_valid);
     threshold = 7'd4;
 
+    // threshold, like length and selfref, is taken at the accepted start
+    set_cells(mixed(1));
+    use_cells = 1'b1;
+    begin_busy(1'b1);
+    idle(30);
+    threshold = 7'd127;
+    end_busy(1'b1, 0);
+    check($sformatf("threshold changed in a read leaves it at 4 (bits %b)", bits), bits == mixed(1) && bit_valid);
+    threshold = 7'd4;
+    use_cells = 1'b0;
+
     // a start while busy, in the write and in sense B
     self_read(mixed(0), dut.SETTLE_CYCLES + dut.RESET_CYCLES + dut.WARMUP_CYCLES + 100 + 2);
     self_read(mixed(1), 2 * dut.SETTLE_CYCLES + dut.RESET_CYCLES + dut.WARMUP_CYCLES + 100 + 100);
@@ -781,23 +793,23 @@ module logic_bench #(
     self_read(mixed(2));
     check("tracked ahead of a self-referenced read", tracked);
 
-    // write_done at once, on the last allowed cycle, and a stray pulse before the request
+    // write_done within a cycle, on the last allowed cycle, and a stray pulse before the request
     ack_delay = 1;
     self_read(mixed(0));
-    ack_delay = dut.WRITE_CYCLES - 1;
+    ack_delay = dut.WRITE_CYCLES;
     self_read(mixed(1));
     ack_delay = 3;
     fork
       self_read(mixed(2));
       begin
         @(negedge rst_int);
-        @(negedge clk) write_done = 1'b1;
-        @(negedge clk) write_done = 1'b0;
+        @(negedge clk) #2 write_done = 1'b1;
+        @(negedge clk) #2 write_done = 1'b0;
       end
     join
 
     // write_done a cycle too late, never, or held high from before: the write is abandoned
-    ack_delay = dut.WRITE_CYCLES;
+    ack_delay = dut.WRITE_CYCLES + 1;
     set_cells(mixed(0));
     pattern = bits;
     use_cells = 1'b1;

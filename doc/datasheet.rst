@@ -49,7 +49,10 @@ The analog channel (``caber_channel``):
    trim0..4,in,"trim code, trim0 is the least significant bit (from caber_control)"
    q,out,"comparator decision, high while v2 is below vcm"
 
-The logic (``caber_control``):
+The logic (``caber_control``) serves a bank of COLUMNS channels (N below, 1 for a single
+channel). Every column has its own comparator, trim code and counter, and the bank shares
+one clock, one cal and one rst_int. Column c takes bits 5c to 5c+4 of trim_in and trim and
+bits 9c to 9c+8 of count.
 
 .. csv-table::
    :header-rows: 1
@@ -57,14 +60,23 @@ The logic (``caber_control``):
    port,dir,function
    clk,in,100 MHz
    rst_n,in,"asynchronous assert, synchronised release, held low 5 us after vdd is valid"
-   start,in,"begins a sense while ready is high, ignored otherwise"
+   start,in,"begins a busy period while ready is high, ignored otherwise"
+   length[1:0],in,"taken at start: 0 counts 100 decisions (1 us), 1 counts 200, 2 and 3 count 400"
+   selfref,in,taken at start: 1 runs the self-referenced read
+   threshold[6:0],in,"taken at start: a count B − A at or above it reads AP"
    trim_load,in,sampled at the release of rst_n: 1 restores trim_in instead of searching
-   trim_in[4:0],in,stored code for trim_load
-   q,in,"comparator decision, taken on the falling clock edge"
-   count[7:0],out,"count of the last user sense, 0 to 100"
-   trim[4:0],out,"trim code, to the feedback and to the user's store"
-   ready,out,"trimmed and idle, falls with start and rises with a new count"
-   "cal, rst_int",out,"input select and integrator reset, each from a flip-flop"
+   trim_in[5N−1:0],in,stored codes for trim_load
+   q[N−1:0],in,"comparator decisions, taken on the falling clock edge"
+   count[9N−1:0],out,"count of each column's last user sense, 0 to 400, or B after a self-referenced read"
+   trim[5N−1:0],out,"trim codes, to the feedback blocks and to the user's store"
+   ready,out,"trimmed and idle, falls with start and rises at the end of the busy period"
+   "cal, rst_int",out,"input select and integrator reset of the whole bank, each from a flip-flop"
+   write_p,out,"write every cell P, held until write_done"
+   write_ap[N−1:0],out,"write back AP to the columns that read AP, held until write_done"
+   write_done,in,"the array's acknowledge, taken on its rising edge while a write is requested"
+   write_error,out,"write_done did not rise within WRITE_CYCLES, cleared by the next start"
+   bits[N−1:0],out,"self-referenced decisions, 1 for AP (``bit`` is a keyword in SystemVerilog)"
+   bit_valid,out,"bits hold the last read, from the end of sense B until the next start"
 
 Operating conditions
 --------------------
@@ -217,6 +229,13 @@ the same settled decision. The count adds the decisions of edges 51 to 150 after
 falls. ready falls with the accepted start and rises with the new count, about 160 cycles
 later. A start while ready is low is ignored.
 
+A user sense can count longer to bring down the quantisation and the noise of its count.
+With length 1 it counts 200 decisions and with length 2 it counts 400, so ready rises 260 or
+460 cycles after the start, and the count scales with the length (P 200k reads about 48, 96
+and 192). Length 3 is not a length of its own and counts 400, because the logic looks only
+at the upper bit once it is set. The search and tracking senses always count 100, so the
+reference still reads 74 whatever length the user chooses.
+
 .. image:: sense.png
 
 The plot shows the 10 mV sense at tt on transistors (left, v1 and v2 drawn from their level
@@ -245,6 +264,13 @@ The restored code is kept when that count lies within 1 of 74, and otherwise the
 searches again. A user can therefore store the code after the first power-up and restore
 it afterwards, and the check catches a code that has gone stale with temperature.
 
+In a bank every column runs its own binary search on its own count, all in the same six
+senses. A column whose code ends at 0 or 31 after the fifth sense has no neighbour to try,
+so it senses its own code again in the sixth and keeps it. With trim_load each column
+checks its own restored code in the one reference sense. When any column misses, only the
+columns that missed search again, while the others keep their restored code and sense the
+reference alongside them, so the whole restore still takes at most 7 senses.
+
 Background tracking
 -------------------
 
@@ -264,7 +290,8 @@ or 2\ :sup:`20` clock cycles (10.5 ms), whichever comes first, the next accepted
 runs a reference sense with cal high before the user's sense. A reference count below 72
 steps the code down by one, a count above 76 steps it up by one, and the code stays within
 0 to 31. The busy period then holds two senses (3.2 us) and ready stays low throughout.
-Only the user's sense writes count.
+Only the user's sense writes count. In a bank each column moves its own code on its own
+reference count. A self-referenced read counts as two user senses.
 
 The temperature runs show both procedures at work:
 
@@ -284,6 +311,48 @@ The temperature runs show both procedures at work:
 The transistor rows come from one run of ``make temperature`` on commit 05fef9d and the
 model rows from one run of ``make temperature-model`` on commit a61a267, both with int1,
 int2 and the feedback block extracted.
+
+Self-referenced read
+--------------------
+
+A destructive self-referenced read takes away the spread of the cells and the columns,
+because each cell is compared with itself. With selfref high at start, the logic senses the
+cells as they are (A), writes every cell of the bank P, senses them again (B), and reads AP
+in each column whose count rose by threshold or more (B − A ≥ threshold). It then writes
+those cells back to AP. A P cell reads the same twice, while an AP cell of the small bank
+rises by about 8 counts at length 0 (40 to 48), so a threshold of 4 lies in the middle.
+Both senses count at the chosen length, so the threshold should scale with it (16 at
+length 2).
+
+cal and rst_int stay high through each write and through SETTLE_CYCLES (20) cycles after
+it, so the write's excursion on the bitline never reaches int1. Sense A is preceded by the
+same 20 cycles with cal high as sense B, and cal falls on the edge where each sense begins,
+so both senses start from the same step off the reference. The write requests are held
+until write_done rises. If it does not rise within WRITE_CYCLES (1000) cycles, the write is
+abandoned, write_error rises together with ready, and the bits are kept. bits, bit_valid
+and count change at the end of sense B, before the write-back, so the result can be read
+while the cells are written back.
+
+The steps of a read at length 0 are below, in clock edges from the accepted start. write_p
+stays high for p cycles and write_ap for a cycles, each at least 1, as the array takes.
+
+.. csv-table::
+   :header-rows: 1
+
+   edge,event
+   0,"ready falls, cal rises"
+   20,"sense A begins, cal falls (rst_int falls at 28)"
+   180,"write_p rises, cal rises"
+   180 + p,write_p falls on write_done
+   200 + p,"sense B begins, cal falls"
+   360 + p,"bits, bit_valid and count; write_ap and cal rise when a column reads AP, otherwise ready rises"
+   360 + p + a,write_ap falls on write_done
+   380 + p + a,"ready rises, cal falls"
+
+At length 1 or 2 each sense is 100 or 300 cycles longer. A tracking sense that falls due
+runs first, as it does before a user sense, and moves every later edge by 160 cycles. With
+the quickest array (p = a = 1) a read with a write-back takes 382 cycles (3.82 us), and
+361 cycles when every cell reads P.
 
 Power, area and layout
 ----------------------

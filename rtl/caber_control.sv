@@ -1,12 +1,9 @@
-// Sense counter, start-up trim search, background tracking and self-referenced read for a
-// bank of caber-read columns that share one clock, one cal and one integrator reset.
-// A sense holds the integrators in reset for 8 cycles, lets the loops settle for 50 and
-// counts each column's decisions over the next 100, 200 or 400, so each count is its
-// column's decimated output. After reset every column finds its own trim code by a 5-step
-// binary search on the reference plus one neighbour sense, all columns at once, or restores
-// it from trim_in and checks it with one reference sense. Tracking repeats the reference
-// sense in the background, and a self-referenced read senses the cells (A), writes them all
-// P, senses again (B) and writes back the columns whose count rose by threshold or more.
+// Sense sequencer, trim search, tracking and self-referenced read for a bank of caber-read
+// columns that share one clock, one cal and one integrator reset, with a counter per column.
+// After reset every column searches or restores its own trim code on the reference, all at
+// once, and a user sense counts each column's decisions over 100, 200 or 400 cycles.
+// A self-referenced read senses the cells (A), writes them all P, senses them again (B) and
+// writes back AP to the columns whose count rose by the threshold or more.
 `timescale 1ns / 1ps
 
 module caber_control #(
@@ -108,9 +105,12 @@ module caber_control #(
   logic [COLUMNS-1:0][TALLY_BITS-1:0] tally;
   logic                    sense_done;
   counts_t                 last_count;
+  logic [TIMER_BITS-1:0]   timer;
+
+  // length, selfref and threshold as taken at the accepted start
   logic [1:0]              span;
   logic                    self_referenced;
-  logic [TIMER_BITS-1:0]   timer;
+  logic [6:0]              ap_threshold;
 
   // search registers
   logic [2:0]         bit_index;
@@ -120,8 +120,7 @@ module caber_control #(
   logic [COLUMNS-1:0] stepped;
   logic [COLUMNS-1:0] held;
 
-  // self-referenced read, with each column's count A plus the threshold
-  logic [6:0]              ap_threshold;
+  // each column's count A plus the threshold, and the acknowledge a cycle ago
   logic [COLUMNS-1:0][9:0] ap_limit;
   logic                    write_done_last;
 

@@ -29,7 +29,7 @@ procedures, and the plots of the transfer, INL, histograms and sensitivity.
 | caber_int2 | `spice/caber_int2.spice` | NMOS-input folded-cascode gm-C integrator on 0.5 pF MIM of its own, reset switch |
 | caber_feedback | `spice/caber_feedback.spice` | trimmed Ispan, Ispan/10 and I2 sources steered by q, unit gates driven by a follower with a start-up boost |
 | caber_comparator | `spice/caber_comparator.spice` | clock buffer, preamplifier with a filtered reference input, StrongARM latch, SR latch |
-| caber_control | `rtl/caber_control.sv` | counter, sense sequence, start-up search and restore, background tracking of the trim, every output from a flip-flop |
+| caber_control | `rtl/caber_control.sv` | counters of a bank of columns, sense sequence and lengths, start-up search and restore, background tracking of the trim, self-referenced read, every output from a flip-flop |
 
 `spice/caber_channel.spice` wires the five analog blocks. The integrator resets tie v1
 and v2 to vdump, which the bias holds within 2 mV of vcm whatever the feedback dumps into
@@ -64,7 +64,7 @@ The one-point trim goes stale as the temperature moves, because the scale follow
 reference at about 61 at 70 C. On transistors at tt it read 69, 3 codes away (`make
 temperature`, below), and the datasheet states that a code holds within ±15 K of its
 search without tracking. caber_control therefore repeats the reference sense in the background and moves the
-code one step at a time. Its ports are unchanged.
+code one step at a time. Tracking needs no port of its own.
 
 A tracking sense falls due after TRACK_SENSES user senses or TRACK_CYCLES clock cycles
 since the last trim event (the end of the search or restore, or a tracking sense),
@@ -93,6 +93,51 @@ saturation at codes 0 and 31, starts while busy, and resets in a user sense, a t
 sense and the search. In the drifting case the code follows from 13 down to 4 and back to
 12 in single steps, and the bench's reference stays within a count of the window (behavioural
 loop of the logic bench, commit 085c9d8).
+
+### Bank of columns and the self-referenced read
+
+caber_control drives a bank of COLUMNS channels with one cal and one rst_int, and keeps a
+trim code, a counter and a comparator input for each column. Every column searches,
+restores and tracks its own code in the same senses as the others, so a bank trims in the
+six senses of one channel. A user sense counts 100, 200 or 400 decisions (length 0, 1 or 2,
+with 3 taken as 2), and the count is 9 bits wide for that reason. The datasheet gives the
+ports and the cycle-by-cycle sequence of the self-referenced read, in which each cell is
+sensed, written P, sensed again and written back AP when its count rose by the threshold.
+
+| parameter | default | meaning |
+|---|---|---|
+| COLUMNS | 1 | columns in the bank |
+| SETTLE_CYCLES | 20 | cycles with cal and rst_int high before each sense of a self-referenced read, and after its write-back |
+| WRITE_CYCLES | 1000 | cycles that a write may wait for write_done before it is abandoned with write_error |
+
+A column whose restored code misses its check searches again, and the other columns keep
+theirs and sense alongside it. We chose this over searching every column again because a
+good stored code is worth keeping, and the search takes the same six senses either way.
+write_done is taken on its rising edge, so an acknowledge that is stuck high ends no write
+and gives write_error instead. ready rises 20 cycles after the write-back's write_done, so
+a sense started at once finds its bitline settled.
+
+At one column, length 0 and selfref 0 the logic must run every sequence of the single
+channel cycle for cycle, because the transistor runs of the channel depend on it. `make
+lockstep` checks this in Icarus. It runs the logic against the single-channel logic of
+commit 25e71b3 (kept as `tests/fixtures/caber_control_single.sv`) on one behavioural loop,
+with the defaults and with short tracking intervals, over the channel host's sequences,
+restores, a drifting scale, 1.05 million idle cycles and 120 random runs with random
+starts, codes and resets, and compares every output and the internals that the host reads
+after every clock edge. The unused inputs toggle at random throughout. It then runs the
+channel host on both versions for each of the Makefile's sequences and three restores, and
+compares every output of the host cycle by cycle. One run over about 5,700
+senses gave 0 mismatches, and all 7 host traces were identical.
+
+The logic bench (`make logic-bench`) runs its cases on one column and on a bank of four,
+each column with its own input, offset and scale. Beside the single channel's cases it
+covers the three lengths and length 3, a count at 400, length, selfref and threshold changed
+in a busy period, self-referenced reads of mixed, all-P and all-AP cells at each length with
+the cycle of every step checked, starts while busy, write_done after 1 cycle, on the last
+allowed cycle, a cycle too late, never, stuck high and as a stray pulse, tracking that falls
+due before a self-referenced read, resets in each phase of the read, one column's code
+saturating beside the others, and a restore of a different code per column with one of
+them stale. The planted fault `search_keeps_wrong_bit` gives 645 bench failures.
 
 ### Model
 
