@@ -369,6 +369,12 @@ The analog channel draws 222 uW from vdd at tt during a sense (163 uW at ss_cold
    caber_feedback,140.3 x 298.3,"41,856",``caber_feedback_layout.png``
    caber_control,(flow),"7,308","sky130hd, 42 % utilisation"
 
+The table's figure for caber_control is that of a single channel in the sign-off run. The
+flow now builds the logic for a bank of eight columns (COLUMNS set in ``flow/config.mk``),
+on which ``bash flow/run.sh`` gave 56,817 um\ :sup:`2` at 45 % utilisation, 0 routing
+violations, and a worst setup slack of 0.61 ns (ss_n40C_1v60) and hold slack of 0.09 ns
+(ff_n40C_1v95) with the 5 % derate.
+
 The bias and the comparator are not drawn. Every drawn block has zero DRC errors in the
 kit's KLayout deck and in Magic, and an LVS match.
 

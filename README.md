@@ -139,6 +139,14 @@ due before a self-referenced read, resets in each phase of the read, one column'
 saturating beside the others, and a restore of a different code per column with one of
 them stale. The planted fault `search_keeps_wrong_bit` gives 645 bench failures.
 
+The stock OpenROAD flow builds the logic at eight columns (`VERILOG_TOP_PARAMS` in
+`flow/config.mk`), and `flow/run.sh` prints the block's cell area as `area_um2` beside the
+slack. With NUM_CORES=2 it took 13.5 minutes and gave 56,817 um² at 45 % utilization,
+0 routing violations, a worst setup slack of 0.61 ns (ss_n40C_1v60) and a worst hold slack
+of 0.09 ns (ff_n40C_1v95) with the 5 % derate. The flow's worst paths at eight columns ran
+from each column's last count through the search's decisions to the count registers, so
+the neighbour's window and the AP limit are registered ahead of the compare.
+
 ### Model
 
 `model/` holds two models of the loop. The static balance gives the count as
