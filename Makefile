@@ -18,7 +18,7 @@ DATASHEET_JOBS ?= 4
 
 all: rtl
 
-rtl: build/rtl/channel_host.vvp build/rtl/idle_host.vvp build/rtl/search_host.vvp build/rtl/supply_host.vvp build/rtl/caber_control.vvp build/rtl/logic_tb.vvp
+rtl: build/rtl/channel_host.vvp build/rtl/idle_host.vvp build/rtl/search_host.vvp build/rtl/supply_host.vvp build/rtl/caber_control.vvp build/rtl/logic_tb.vvp build/rtl/bank_host.vvp
 
 # one host, four sequences: reset held 5 us after the supply ramp, then the search and the
 # channel's cells; P 200k after the search and again after 20 us of idle; the search alone;
@@ -32,6 +32,11 @@ HOST_supply := -P channel_host.READS=2 -P channel_host.STEP_CELLS=0 -P channel_h
 build/rtl/%_host.vvp: benches/channel_host.sv rtl/caber_control.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall $(HOST_$*) -o $@ $^
+
+# two columns restoring code 11, the search's code at tt
+build/rtl/bank_host.vvp: benches/bank_host.sv rtl/caber_control.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -P bank_host.TRIM_IN=11 -o $@ $^
 
 build/rtl/caber_control.vvp: rtl/caber_control.sv
 	mkdir -p build/rtl

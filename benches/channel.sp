@@ -16,9 +16,18 @@ Cbitline bl 0 1p
 * logic and the user's sequence
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/channel_host.vvp"]
 
+* A mismatch sample's rows read the search and the small bank alone, so its run ends after AP 260k.
+.csparam mismatch_sample = {MC_MM_SWITCH}
+
 .control
 save count trim strobe ready rst_int v(vdd) i(vdd) xchannel.v1 xchannel.v2 xchannel.vcm
-tran 1n 22.1u 0 1n
+if mismatch_sample > 0
+  let run_end = 18.8e-6
+  tran 1n 18.8u 0 1n
+else
+  let run_end = 22.1e-6
+  tran 1n 22.1u 0 1n
+end
 
 * counts, read where the host strobes them
 let half = v(vdd)[length(time) - 1] / 2
@@ -26,12 +35,14 @@ meas tran trim_code find v(trim) when v(strobe)=$&half rise=1
 meas tran ref_count find v(count) when v(strobe)=$&half rise=1
 meas tran count_p200k find v(count) when v(strobe)=$&half rise=2
 meas tran count_ap260k find v(count) when v(strobe)=$&half rise=3
-meas tran count_p100k find v(count) when v(strobe)=$&half rise=4
-meas tran count_ap130k find v(count) when v(strobe)=$&half rise=5
 let sep_small = count_p200k - count_ap260k
-let sep_large = count_p100k - count_ap130k
 echo "sep_small_counts = $&sep_small"
-echo "sep_large_counts = $&sep_large"
+if mismatch_sample = 0
+  meas tran count_p100k find v(count) when v(strobe)=$&half rise=4
+  meas tran count_ap130k find v(count) when v(strobe)=$&half rise=5
+  let sep_large = count_p100k - count_ap130k
+  echo "sep_large_counts = $&sep_large"
+end
 
 * power-up: the first release and the end of the search, from vdd passing 1.5 V
 meas tran supply_valid when v(vdd)=1.5 rise=1
@@ -56,10 +67,10 @@ let vcm_ripple = vcm_pp * 1e3
 echo "vcm_ripple_mv = $&vcm_ripple"
 
 * integrator swing over every sense
-meas tran v1_low min xchannel.v1 from=$&search_release to=22.1u
-meas tran v1_high max xchannel.v1 from=$&search_release to=22.1u
-meas tran v2_low min xchannel.v2 from=$&search_release to=22.1u
-meas tran v2_high max xchannel.v2 from=$&search_release to=22.1u
+meas tran v1_low min xchannel.v1 from=$&search_release to=$&run_end
+meas tran v1_high max xchannel.v1 from=$&search_release to=$&run_end
+meas tran v2_low min xchannel.v2 from=$&search_release to=$&run_end
+meas tran v2_high max xchannel.v2 from=$&search_release to=$&run_end
 let rail_margin = v1_low
 if v2_low < rail_margin
   let rail_margin = v2_low

@@ -365,9 +365,10 @@ because each cell is compared with itself. With selfref high at start, the logic
 cells as they are (A), writes every cell of the bank P, senses them again (B), and reads AP
 in each column whose count rose by threshold or more (B − A ≥ threshold). It then writes
 those cells back to AP. A P cell reads the same twice, while an AP cell of the small bank
-rises by about 8 counts at length 0 (40 to 48), so a threshold of 4 lies in the middle.
-Both senses count at the chosen length, so the threshold should scale with it (16 at
-length 2).
+rises by about 8 counts at length 0 (40 to 48) and twice that at length 1. Both senses count
+at the chosen length, so the threshold scales with it. The bank model puts it at 4, 7 and
+14 for lengths 0, 1 and 2, and we recommend length 1 (2 us) with a threshold of 7 (Bank
+reads).
 
 cal and rst_int stay high through each write and through SETTLE_CYCLES (20) cycles after
 it, so the write's excursion on the bitline never reaches int1. Sense A is preceded by the

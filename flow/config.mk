@@ -8,8 +8,10 @@ export SDC_FILE = $(FLOW_PROJECT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc
 
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.6
+# Eight columns at 35 % left 2700 violations after the router's first pass and took it 19 CPU-minutes;
+# at 25 % it takes 13
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.45
 
 # repair at both Liberty corners, with some hold margin
 export CORNERS = slow fast
