@@ -1,4 +1,4 @@
-bias_startup: caber_bias power-up with a 0.1 us and a 10 us supply ramp, loaded by the real blocks
+bias_startup: caber_bias and a column's buffers, power-up with a 0.1 us and a 10 us supply ramp, loaded by the real blocks
 
 * every block on the bias as during reset hold: integrators reset, comparator clock low,
 * feedback at code 13 with q high into v1
@@ -34,7 +34,8 @@ XS drain vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=
 * fast ramp
 Vdd vdd 0 PWL(0 0 0.5u 0 0.6u {vdd})
 Vbias_fast vdd bias_fast 0
-XBIAS_FAST bias_fast 0 vbp_f vbpc_f vbn_f vbnc_f vcm_f vdump_f caber_bias
+XBIAS_FAST bias_fast 0 vbp_f vbpc_f vbn_f vbnc_f tap_f caber_bias
+XBUFFERS_FAST bias_fast 0 tap_f vbn_f vcm_f vdump_f caber_buffers
 XBLOCKS_FAST vdd 0 vbp_f vbpc_f vbn_f vbnc_f vcm_f vdump_f v1_f feedback_v1_f tb_blocks
 * v1 reaches the feedback through the probe
 Vspan_fast v1_f feedback_v1_f 0
@@ -44,7 +45,8 @@ Vref_fast cascode_f ref_f 0
 * slow ramp
 Vdd_slow vdd_slow 0 PWL(0 0 0.5u 0 10.5u {vdd})
 Vbias_slow vdd_slow bias_slow 0
-XBIAS_SLOW bias_slow 0 vbp_s vbpc_s vbn_s vbnc_s vcm_s vdump_s caber_bias
+XBIAS_SLOW bias_slow 0 vbp_s vbpc_s vbn_s vbnc_s tap_s caber_bias
+XBUFFERS_SLOW bias_slow 0 tap_s vbn_s vcm_s vdump_s caber_buffers
 XBLOCKS_SLOW vdd_slow 0 vbp_s vbpc_s vbn_s vbnc_s vcm_s vdump_s v1_s feedback_v1_s tb_blocks
 Vspan_slow v1_s feedback_v1_s 0
 XREF_SLOW vdd_slow 0 vbn_s vbnc_s cascode_s ref_s tb_reference

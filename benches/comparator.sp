@@ -8,7 +8,8 @@ comparator: caber_comparator hysteresis, offset, kickback, delay and supply curr
 Vdd vdd 0 {vdd}
 Vcmp vdd vdd_cmp 0
 
-Xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
+Xbias vdd 0 vbp vbpc vbn vbnc tap caber_bias
+Xbuffers vdd 0 tap vbn vcm vdump caber_buffers
 Xcmp vdd_cmp 0 clk v2 vcm q qb vbn caber_comparator
 
 * feedback switches and logic input as loads

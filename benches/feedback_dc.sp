@@ -4,7 +4,8 @@ feedback_dc: caber_feedback currents at every trim code
 * multiplier leaves Newton unconverged, and gmin stepping took two to five times as long.
 .options gminsteps=0
 Vdd vdd 0 {vdd}
-XBIAS vdd 0 vbp vbpc vbn vbnc vcm vdump_bias caber_bias
+XBIAS vdd 0 vbp vbpc vbn vbnc tap caber_bias
+XBUFFERS vdd 0 tap vbn vcm vdump_bias caber_buffers
 Vfeedback vdd feedback_supply 0
 XFB feedback_supply 0 v1 v2 vdump q qb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc caber_feedback
 

@@ -4,7 +4,8 @@ int1_ac: first integrator open-loop gain, fu, phase margin, noise and offset wit
 * multiplier leaves Newton unconverged, and gmin stepping took two to five times as long.
 .options gminsteps=0
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
+Xbias vdd 0 vbp vbpc vbn vbnc tap caber_bias
+Xbuffers vdd 0 tap vbn vcm vdump caber_buffers
 
 * controls static: bl selected, reset off
 Vcal cal 0 0

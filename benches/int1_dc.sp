@@ -4,7 +4,8 @@ int1_dc: first integrator output current against input, v1 held at vcm
 * multiplier leaves Newton unconverged, and gmin stepping took two to five times as long.
 .options gminsteps=0
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
+Xbias vdd 0 vbp vbpc vbn vbnc tap caber_bias
+Xbuffers vdd 0 tap vbn vcm vdump caber_buffers
 
 Vcal cal 0 0
 Vrst rst_int 0 0

@@ -4,7 +4,8 @@ int1_step: the charge int1 still owes in a sense's counted window after a 20 mV 
 * multiplier leaves Newton unconverged, and gmin stepping took two to five times as long.
 .options gminsteps=0
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
+Xbias vdd 0 vbp vbpc vbn vbnc tap caber_bias
+Xbuffers vdd 0 tap vbn vcm vdump caber_buffers
 
 Vcal cal 0 0
 Vrst rst_int 0 0

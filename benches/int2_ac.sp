@@ -5,7 +5,8 @@ int2_ac: caber_int2 open-loop gain, unity-gain frequency and phase margin
 .options gminsteps=0
 Vdd vdd 0 {vdd}
 Vint2 vdd vdd_int2 0
-Xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
+Xbias vdd 0 vbp vbpc vbn vbnc tap caber_bias
+Xbuffers vdd 0 tap vbn vcm vdump caber_buffers
 
 * device under test, comparator input as load
 Xint2 vdd_int2 0 v1 vcm vdump rst v2 vbp vbpc vbn vbnc caber_int2

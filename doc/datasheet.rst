@@ -23,7 +23,7 @@ Block diagram
    ref ──┘  cal    ▲  rst_int              ▲  rst_int      vcm ─┘   (q = v2 < vcm)      count[7:0] trim[4:0]
                    │ +Ispan·q − Ispan/10   │ +I2·q                                        ready
                    └──────── feedback (5-bit trim) ◄── q, qb ───────────┘   trim[4:0], cal, rst_int
-   bias (constant gm): vbp vbpc vbn vbnc to every block, vcm and vdump near vdd/2
+   bias (constant gm): vbp vbpc vbn vbnc to every block, a divider tap to each column's buffers (vcm, vdump)
 
 int1 pulls gm1·v(bl) out of v1. The feedback pushes Ispan into v1 while q is high and always
 sinks Ispan/10, and it pushes I2 straight into v2 while q is high, which gives the loop its

@@ -124,6 +124,74 @@ vbp is driven by three units
    parallel for vbp's source and sink keep vbp at the same level and bring it to 4.54 us on
    the schematic and 4.88 us on the extraction (``bias_startup``), for 2 uA more.
 
+Column buffers
+--------------
+
+A bank is one bias and N columns, and each column carries its own vcm and vdump buffers
+(``caber_buffers``). The bias keeps the beta multiplier, the cascode gates and the divider,
+and exports the divider's tap with its 1 pF. A column takes the tap through 250 kohm onto
+1 pF of its own, and its vcm buffer (two class-AB units a side, 4 pF) and vdump follower
+(twelve units a side, 10 pF, half-unit sink) both hang on that filtered tap, as they hung on
+the shared tap before, so that vcm still moves with vdump after a rail reset. A single
+channel is the bank with one column. With one vcm and one vdump for the bank, eight columns
+deciding together during the search would have put 0.38 to 0.74 mV of ripple on vcm, and
+their dumped current (-3.2 to +6.4 uA) would have moved vdump about 10 mV. Now each vdump
+carries only its own column's current, and a column's decisions reach the others only
+through two filters and the tap.
+
+The ``bias_load`` bench holds eight columns' buffers, extracted feedback blocks and
+comparators on one bias, with v1 and v2 held at each column's vcm. Every comparator sees its
+own vcm plus a shared pattern of 3 mV above or below, so that all eight take the same
+decision on each clock, high on three clocks of four as at the reference. Its rows take the
+worst column over the microsecond from 0.3 to 1.3 us after the operating point.
+
+.. list-table:: bias_load, extracted feedback
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_passives_low
+   * - vdump error, mV (row: 2)
+     - TT_ERROR
+     - SS_ERROR
+     - FF_ERROR
+     - SSPL_ERROR
+   * - vcm ripple, mV (row: 0.1)
+     - TT_RIPPLE
+     - SS_RIPPLE
+     - FF_RIPPLE
+     - SSPL_RIPPLE
+
+BANK_POWER
+
+Ispan took 5.80 us to settle at ss_cold behind the column filter (row: 5 us)
+   The divider's 470 kohm then charged the column's 1 pF through 250 kohm as well as the
+   tap's own 1 pF, and in ``bias_startup`` at ss_cold the bias's reference settled in 5.02 us
+   and Ispan in 5.80 us, against 2.98 and 4.96 us with the buffers on the tap. The divider's
+   segments are now 31.25 um long instead of 125 um, a quarter of the resistance at 1.6 uA,
+   and its two diodes are four times as wide to keep their current density. That gives 2.69
+   and 4.91 us at ss_cold, and vcm / vdd moves from 0.482 to 0.476 there.
+
+vdump 2.1 mV from vcm in the bank at tt (row: 2 mV)
+   With 6 pF on each vdump, a column's vdump swung from -2.13 to +1.47 mV about its vcm, in
+   steps at every change of q. The feedback's extraction has 6.0 fF between q and vdump, so
+   q's swing puts about 11 fC onto vdump at each decision, and the follower takes it back in
+   about 15 ns. With the feedback's schematic the same column stays within -0.59 and
+   +0.36 mV. vdump now carries 10 pF, which gives -1.43 to +0.67 mV (one column on the
+   bias in a copy of ``bias_load`` at tt, not kept; 8 pF gave -1.71 mV). A larger capacitor
+   slows vdump after a rail reset. In ``reset_recovery`` at ss_cold, 10 pF gave 4.19 mV
+   without the column's filter resistor and 3.04 mV with it, where 6 pF with the filter
+   gave 2.55 mV. Routing q away from vdump in the feedback's layout would let the capacitor
+   come back down.
+
+The bank bench took 12 minutes of CPU
+   The first ``bias_load`` ran 3 us, 2 us of them to settle, in 734 s at tt. A column settles
+   within 0.1 us of its first decisions, so the bench now runs 1.3 us and counts from 0.3 us,
+   in BENCH_CPU. KLU, which the channel decks use, took 207 s against 27 s for one column with
+   the extracted feedback, so the bench keeps the default solver.
+
 Feedback
 --------
 

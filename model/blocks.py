@@ -126,7 +126,8 @@ def int1_current_deck(supply):
     pwl, ends, end = staircase(sweep_points(INT1_SWEEP_MV) * 1e-3)
     return preamble("int1 large-signal current") + f"""
 Vdd vdd 0 {{vdd}}
-xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
+xbias vdd 0 vbp vbpc vbn vbnc tap caber_bias
+xbuffers vdd 0 tap vbn vcm vdump caber_buffers
 Vin bl 0 {pwl}
 Vref ref 0 16m
 Vcal cal 0 0
@@ -149,7 +150,8 @@ def int1_swing_deck(supply):
     pwl, ends, end = staircase(swing_shifts(supply), hold=SWING_HOLD_S)
     return preamble("int1 swing") + f"""
 Vdd vdd 0 {{vdd}}
-xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
+xbias vdd 0 vbp vbpc vbn vbnc tap caber_bias
+xbuffers vdd 0 tap vbn vcm vdump caber_buffers
 Vin bl 0 {SWING_INPUT_MV}m
 Vref ref 0 16m
 Vcal cal 0 0
@@ -167,7 +169,8 @@ def int2_deck(supply):
     pwl, ends, end = staircase(swing_shifts(supply), hold=SWING_HOLD_S)
     return preamble("int2 swing") + f"""
 Vdd vdd 0 {{vdd}}
-xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
+xbias vdd 0 vbp vbpc vbn vbnc tap caber_bias
+xbuffers vdd 0 tap vbn vcm vdump caber_buffers
 Vreset rst_int 0 0
 Vin input 0 {SWING_INPUT_MV}m
 Ev1 v1 input vcm 0 1
@@ -253,7 +256,8 @@ def feedback_deck(supply):
     sources.append(f"Vqb qb 0 {pwl}")
     lines = [preamble("feedback currents at every code"), """
 Vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
+xbias vdd 0 vbp vbpc vbn vbnc tap caber_bias
+xbuffers vdd 0 tap vbn vcm vdump caber_buffers
 Ev1 v1 0 vcm 0 1
 Ev2 v2 0 vcm 0 1"""] + sources + ["""xfeedback vdd 0 v1 v2 vdump q qb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc caber_feedback
 .control
@@ -275,7 +279,8 @@ def reset_deck(supply):
     release, after = RELEASE_NS, RELEASE_NS + AFTER_RELEASE_NS
     return preamble("reset release with the feedback dumped") + f"""
 Vdd vdd 0 {{vdd}}
-xbias vdd 0 vbp vbpc vbn vbnc vcm vdump caber_bias
+xbias vdd 0 vbp vbpc vbn vbnc tap caber_bias
+xbuffers vdd 0 tap vbn vcm vdump caber_buffers
 Vin source 0 {SWING_INPUT_MV}m
 Rbitline source bl 9.5k
 Cbitline bl 0 1p

@@ -1,7 +1,8 @@
 * caber-read sense channel, five analog blocks
 .subckt caber_channel vdd vss bl ref clk cal rst_int trim0 trim1 trim2 trim3 trim4 q
 
-xbias vdd vss vbp vbpc vbn vbnc vcm vdump caber_bias
+xbias vdd vss vbp vbpc vbn vbnc tap caber_bias
+xbuffers vdd vss tap vbn vcm vdump caber_buffers
 
 * loop
 xint1 vdd vss bl ref cal rst_int vdump v1 vbp vbpc vbn vbnc caber_int1

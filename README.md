@@ -17,23 +17,24 @@ procedures, and the plots of the transfer, INL, histograms and sensitivity.
  ref ──┘  cal    ▲  rst_int              ▲  rst_int      vcm ─┘   (q = v2 < vcm)      count[7:0] trim[4:0]
                  │ +Ispan·q − Ispan/10   │ +I2·q                                        ready
                  └──────── feedback (5-bit trim) ◄── q, qb ───────────┘   trim[4:0], cal, rst_int
- bias (constant gm): vbp vbpc vbn vbnc to every block, vcm and vdump near vdd/2
+ bias (constant gm): vbp vbpc vbn vbnc to every block, a divider tap to each column's buffers (vcm, vdump)
 ```
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
-| caber_bias | `spice/caber_bias.spice` | weak-inversion beta multiplier with start-up, wide-swing cascode gates, class-AB vcm and vdump buffers on one tap |
+| caber_bias | `spice/caber_bias.spice` | weak-inversion beta multiplier with start-up, wide-swing cascode gates, the divider tap that every column's buffers share |
+| caber_buffers | `spice/caber_buffers.spice` | a column's RC filter off the shared tap, class-AB vcm and vdump followers on the filtered tap |
 | caber_int1 | `spice/caber_int1.spice` | input mux, PMOS-input folded-cascode gm-C integrator on 1 pF MIM (degenerated 220/2 pair with a capacitor across each source resistor, short degenerated mirror whose gates hang on a native follower), reset switch |
 | caber_int2 | `spice/caber_int2.spice` | NMOS-input folded-cascode gm-C integrator on 0.5 pF MIM of its own, reset switch |
 | caber_feedback | `spice/caber_feedback.spice` | trimmed Ispan, Ispan/10 and I2 sources steered by q, unit gates driven by a follower with a start-up boost |
 | caber_comparator | `spice/caber_comparator.spice` | clock buffer, preamplifier with a filtered reference input, StrongARM latch, SR latch |
 | caber_control | `rtl/caber_control.sv` | counter, sense sequence, start-up search and restore, background tracking of the trim, every output from a flip-flop |
 
-`spice/caber_channel.spice` wires the five analog blocks. The integrator resets tie v1
-and v2 to vdump, which the bias holds within 2 mV of vcm whatever the feedback dumps into
-it, so each sense starts at the loop's balance. The direct path I2 is 0.79 of Ispan, in
+`spice/caber_channel.spice` wires the six analog blocks, a bank of one column. The integrator
+resets tie v1 and v2 to vdump, which the column's buffers hold within 2 mV of vcm whatever the
+feedback dumps into it, so each sense starts at the loop's balance. The direct path I2 is 0.79 of Ispan, in
 the same ratio to gm2 that keeps the loop out of long limit cycles with the second
 integrator's excess delay (design notes, Loop and Second integrator).
 
@@ -41,7 +42,7 @@ int1, int2 and the feedback block are drawn. Each has a short Magic script in `l
 that places the kit's device generators, and `make layout` writes `build/layout/`. Each has
 a configuration of its own (`signoff/caber_int1.toml`, `caber_int2.toml`,
 `caber_feedback.toml`) that checks DRC, LVS and the block's row on its extraction. The
-bias and the comparator are not drawn.
+bias, the column buffers and the comparator are not drawn.
 
 | block | size | area | layout |
 |---|---|---|---|
@@ -51,7 +52,7 @@ bias and the comparator are not drawn.
 
 The areas are signoff's figures for each block's GDS. Every bench of `caber_read.toml`,
 the channel's among them, simulates the extractions of the three drawn blocks and the
-schematics of the other two. `make extracted` takes each extraction from `signoff extract`
+schematics of the other three. `make extracted` takes each extraction from `signoff extract`
 and merges parallel identical devices into one device with m = mult = n
 (`layout/merge_parallel.py`), because Magic lists every finger and unit apart and the
 channel then ran four to five times slower. The feedback array straps the inner nodes of
