@@ -145,7 +145,7 @@ own vcm plus a shared pattern of 3 mV above or below, so that all eight take the
 decision on each clock, high on three clocks of four as at the reference. Its rows take the
 worst column over the microsecond from 0.3 to 1.3 us after the operating point.
 
-.. list-table:: bias_load, extracted feedback
+.. list-table:: ``bias_load`` with the feedback extracted, one ``signoff sim`` run a corner
    :header-rows: 1
 
    * - figure
@@ -154,22 +154,30 @@ worst column over the microsecond from 0.3 to 1.3 us after the operating point.
      - ff_hot
      - ss_cold_passives_low
    * - vdump error, mV (row: 2)
-     - TT_ERROR
-     - SS_ERROR
-     - FF_ERROR
-     - SSPL_ERROR
+     - 1.43
+     - 1.15
+     - 1.73
+     - 1.50
    * - vcm ripple, mV (row: 0.1)
-     - TT_RIPPLE
-     - SS_RIPPLE
-     - FF_RIPPLE
-     - SSPL_RIPPLE
+     - 0.021
+     - 0.025
+     - 0.038
+     - 0.055
 
-BANK_POWER
+The bank draws 1622 uW at tt, 8 x 203 uW (limit 8 x 250 uW, goal 8 x 150 uW). The bias takes
+17.4 uW, and each column 105.6 uW in its comparator, 49.2 uW in its buffers, 30.5 uW in int1,
+10.8 uW in its feedback and 4.5 uW in int2. The comparators, feedback, buffers and bias are the
+means over ``bias_load``'s counted microsecond at tt, with every comparator deciding on each
+clock; int1 and int2 come from an operating point of the bias, the buffers and the two
+integrators with bl on a 200 kohm cell and v1 and v2 held at vcm (deck not kept). The
+comparator is most of a column, so the goal waits on its preamplifier's 38 uA rather than on
+the buffers.
 
 Ispan took 5.80 us to settle at ss_cold behind the column filter (row: 5 us)
    The divider's 470 kohm then charged the column's 1 pF through 250 kohm as well as the
-   tap's own 1 pF, and in ``bias_startup`` at ss_cold the bias's reference settled in 5.02 us
-   and Ispan in 5.80 us, against 2.98 and 4.96 us with the buffers on the tap. The divider's
+   tap's own 1 pF, and in ``bias_startup`` at ss_cold (int1, int2 and the feedback
+   extracted) the bias's reference settled in 5.02 us and Ispan in 5.80 us, against 2.98
+   and 4.96 us with the buffers on the tap. The divider's
    segments are now 31.25 um long instead of 125 um, a quarter of the resistance at 1.6 uA,
    and its two diodes are four times as wide to keep their current density. That gives 2.69
    and 4.91 us at ss_cold, and vcm / vdd moves from 0.482 to 0.476 there.
@@ -183,14 +191,16 @@ vdump 2.1 mV from vcm in the bank at tt (row: 2 mV)
    bias in a copy of ``bias_load`` at tt, not kept; 8 pF gave -1.71 mV). A larger capacitor
    slows vdump after a rail reset. In ``reset_recovery`` at ss_cold, 10 pF gave 4.19 mV
    without the column's filter resistor and 3.04 mV with it, where 6 pF with the filter
-   gave 2.55 mV. Routing q away from vdump in the feedback's layout would let the capacitor
-   come back down.
+   gave 2.55 mV (copies of the bench's netlist with the changed buffers, int1, int2 and the
+   feedback extracted). Routing q away from vdump in the feedback's layout would let the
+   capacitor come back down.
 
 The bank bench took 12 minutes of CPU
    The first ``bias_load`` ran 3 us, 2 us of them to settle, in 734 s at tt. A column settles
    within 0.1 us of its first decisions, so the bench now runs 1.3 us and counts from 0.3 us,
-   in BENCH_CPU. KLU, which the channel decks use, took 207 s against 27 s for one column with
-   the extracted feedback, so the bench keeps the default solver.
+   in 282 to 328 s a corner with the machine's load near 12. KLU, which the channel decks
+   use, took 207 s against 27 s for one column with the extracted feedback, so the bench
+   keeps the default solver.
 
 Feedback
 --------

@@ -355,9 +355,9 @@ about work not yet built, whose plan carries the fix.
    * - DC-6
      - (plan) A shared vcm and vdump fail at eight columns.
      - serious
-     - A vdump follower and a filtered vcm in each column off the shared tap.
-     - caber_bias loaded by eight columns at every corner, and the two-column run's vcm ripple, with the bank.
-     - no (bank not built)
+     - A vdump follower and a filtered vcm in each column off the shared tap (``caber_buffers``, design notes, Column buffers).
+     - Rows ``bank_vdump_error`` and ``bank_vcm_ripple`` on ``bias_load``, caber_bias with eight columns' buffers, feedback and comparators, at every corner; the two-column run's vcm ripple, with the bank.
+     - partly (two-column run not built)
    * - DC-7
      - (plan) The first draft of the bank runs took CI past 30 minutes.
      - serious
