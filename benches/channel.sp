@@ -20,7 +20,7 @@ Cbitline bl 0 1p
 .csparam mismatch_sample = {MC_MM_SWITCH}
 
 .control
-save count trim strobe ready rst_int v(vdd) i(vdd) xchannel.v1 xchannel.v2 xchannel.vcm
+save count trim strobe ready rst_int v(vdd) i(vdd) xchannel.xcolumn.v1 xchannel.xcolumn.v2 xchannel.xcolumn.vcm
 if mismatch_sample > 0
   let run_end = 18.8e-6
   tran 1n 18.8u 0 1n
@@ -62,15 +62,15 @@ meas tran supply_current avg i(vdd) from=$&count_from to=$&count_to
 meas tran supply avg v(vdd) from=$&count_from to=$&count_to
 let power = -supply_current * supply * 1e6
 echo "power_uw = $&power"
-meas tran vcm_pp pp xchannel.vcm from=$&count_from to=$&count_to
+meas tran vcm_pp pp xchannel.xcolumn.vcm from=$&count_from to=$&count_to
 let vcm_ripple = vcm_pp * 1e3
 echo "vcm_ripple_mv = $&vcm_ripple"
 
 * integrator swing over every sense
-meas tran v1_low min xchannel.v1 from=$&search_release to=$&run_end
-meas tran v1_high max xchannel.v1 from=$&search_release to=$&run_end
-meas tran v2_low min xchannel.v2 from=$&search_release to=$&run_end
-meas tran v2_high max xchannel.v2 from=$&search_release to=$&run_end
+meas tran v1_low min xchannel.xcolumn.v1 from=$&search_release to=$&run_end
+meas tran v1_high max xchannel.xcolumn.v1 from=$&search_release to=$&run_end
+meas tran v2_low min xchannel.xcolumn.v2 from=$&search_release to=$&run_end
+meas tran v2_high max xchannel.xcolumn.v2 from=$&search_release to=$&run_end
 let rail_margin = v1_low
 if v2_low < rail_margin
   let rail_margin = v2_low

@@ -16,7 +16,7 @@ Cbitline bl 0 1p
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/idle_host.vvp"]
 
 .control
-save count trim strobe rst_int q v(vdd) xchannel.vcm xchannel.vdump
+save count trim strobe rst_int q v(vdd) xchannel.xcolumn.vcm xchannel.xcolumn.vdump
 tran 1n 34.5u 0 1n
 
 let half = v(vdd)[0] / 2
@@ -33,9 +33,9 @@ meas tran idle_to when v(rst_int)=$&half fall=1 td=$&idle_from
 meas tran idle_q avg v(q) from=$&idle_from to=$&idle_to
 let idle_q_share = idle_q / v(vdd)[0]
 echo "idle_q_share = $&idle_q_share"
-meas tran vcm_idle_start find xchannel.vcm at=$&idle_from
-meas tran vcm_idle_end find xchannel.vcm at=$&idle_to
-meas tran vdump_idle_end find xchannel.vdump at=$&idle_to
+meas tran vcm_idle_start find xchannel.xcolumn.vcm at=$&idle_from
+meas tran vcm_idle_end find xchannel.xcolumn.vcm at=$&idle_to
+meas tran vdump_idle_end find xchannel.xcolumn.vdump at=$&idle_to
 let vcm_drift = (vcm_idle_end - vcm_idle_start) * 1e3
 let vdump_vcm = (vdump_idle_end - vcm_idle_end) * 1e3
 echo "vcm_idle_drift_mv = $&vcm_drift"

@@ -33,18 +33,18 @@ xup vdd 0 bl ref clk cal rst_int trim0 trim1 trim2 trim3 trim4 q_up caber_channe
 xdown vdd 0 bl ref clk cal rst_int trim0 trim1 trim2 trim3 trim4 q_down caber_channel
 Cq_up q_up 0 2f
 Cq_down q_down 0 2f
-.ic v(xup.v1)={vdd} v(xup.v2)=0 v(xdown.v1)=0 v(xdown.v2)={vdd}
+.ic v(xup.xcolumn.v1)={vdd} v(xup.xcolumn.v2)=0 v(xdown.xcolumn.v1)=0 v(xdown.xcolumn.v2)={vdd}
 
 .control
-save xup.v1 xup.v2 xdown.v1 xdown.v2 xup.vdump xdown.vdump xup.vcm xdown.vcm
+save xup.xcolumn.v1 xup.xcolumn.v2 xdown.xcolumn.v1 xdown.xcolumn.v2 xup.xcolumn.vdump xdown.xcolumn.vdump xup.xcolumn.vcm xdown.xcolumn.vcm
 tran 0.1n 80n
 * distance from vcm, the loop's reference, after eight cycles
 * The resets tie v1 and v2 to vdump, so this takes in how far the rail charge has pushed vdump.
-let up_v1_error = v(xup.v1) - v(xup.vcm)
-let up_v2_error = v(xup.v2) - v(xup.vcm)
-let down_v1_error = v(xdown.v1) - v(xdown.vcm)
-let down_v2_error = v(xdown.v2) - v(xdown.vcm)
-let vdump_offset = v(xup.vdump) - v(xup.vcm)
+let up_v1_error = v(xup.xcolumn.v1) - v(xup.xcolumn.vcm)
+let up_v2_error = v(xup.xcolumn.v2) - v(xup.xcolumn.vcm)
+let down_v1_error = v(xdown.xcolumn.v1) - v(xdown.xcolumn.vcm)
+let down_v2_error = v(xdown.xcolumn.v2) - v(xdown.xcolumn.vcm)
+let vdump_offset = v(xup.xcolumn.vdump) - v(xup.xcolumn.vcm)
 meas tran up_v1 find up_v1_error at=80n
 meas tran up_v2 find up_v2_error at=80n
 meas tran down_v1 find down_v1_error at=80n

@@ -95,9 +95,9 @@ Rtrim4 trim4_drive trim4 1k
 Cq_load q 0 2f
 xchannel vdd 0 bl ref clk cal rst_int trim0 trim1 trim2 trim3 trim4 q caber_channel
 .control
-save clk q rst_int xchannel.v1 xchannel.v2
+save clk q rst_int xchannel.xcolumn.v1 xchannel.xcolumn.v2
 tran 1n {stop:.9g} 0 1n
-wrdata {name}.txt v(clk) v(q) v(rst_int) xchannel.v1 xchannel.v2
+wrdata {name}.txt v(clk) v(q) v(rst_int) xchannel.xcolumn.v1 xchannel.xcolumn.v2
 .endc
 .end
 """

@@ -1,7 +1,7 @@
-* caber-read sense channel, five analog blocks
-.subckt caber_channel vdd vss bl ref clk cal rst_int trim0 trim1 trim2 trim3 trim4 q
+* caber-read sense channel: one bias and one column, the bank with a single column
 
-xbias vdd vss vbp vbpc vbn vbnc tap caber_bias
+* one column: its buffers on the shared tap, the loop and the wires between its blocks
+.subckt caber_column vdd vss bl ref clk cal rst_int trim0 trim1 trim2 trim3 trim4 q tap vbp vbpc vbn vbnc
 xbuffers vdd vss tap vbn vcm vdump caber_buffers
 
 * loop
@@ -17,5 +17,9 @@ cwire_vcm vcm vss 6f
 cwire_vdump vdump vss 6f
 cwire_q q vss 4f
 cwire_qb qb vss 4f
+.ends caber_column
 
+.subckt caber_channel vdd vss bl ref clk cal rst_int trim0 trim1 trim2 trim3 trim4 q
+xbias vdd vss vbp vbpc vbn vbnc tap caber_bias
+xcolumn vdd vss bl ref clk cal rst_int trim0 trim1 trim2 trim3 trim4 q tap vbp vbpc vbn vbnc caber_column
 .ends caber_channel
