@@ -164,6 +164,12 @@ worst column over the microsecond from 0.3 to 1.3 us after the operating point.
      - 0.038
      - 0.055
 
+A single column keeps its figures. ``reset_recovery`` reads 2.44, 3.04, 1.90 and 3.22 mV at
+tt, ss_cold, ff_hot and ss_cold_passives_low, Ispan settles in 4.02, 4.91, 3.43 and 4.18 us
+(``bias_startup``), and the channel at tt keeps code 11, the reference at 74 and the counts
+49, 41, 83 and 67, with 222.6 uW and 0.066 mV of vcm ripple (``signoff sim`` a bench and
+corner at a time, int1, int2 and the feedback extracted).
+
 The bank draws 1622 uW at tt, 8 x 203 uW (limit 8 x 250 uW, goal 8 x 150 uW). The bias takes
 17.4 uW, and each column 105.6 uW in its comparator, 49.2 uW in its buffers, 30.5 uW in int1,
 10.8 uW in its feedback and 4.5 uW in int2. The comparators, feedback, buffers and bias are the

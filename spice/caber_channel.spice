@@ -1,4 +1,4 @@
-* caber-read sense channel, five analog blocks
+* caber-read sense channel, a bank of one column: the bias, the column buffers and four blocks
 .subckt caber_channel vdd vss bl ref clk cal rst_int trim0 trim1 trim2 trim3 trim4 q
 
 xbias vdd vss vbp vbpc vbn vbnc tap caber_bias
