@@ -18,7 +18,7 @@ DATASHEET_JOBS ?= 4
 
 all: rtl
 
-rtl: build/rtl/channel_host.vvp build/rtl/idle_host.vvp build/rtl/search_host.vvp build/rtl/supply_host.vvp build/rtl/caber_control.vvp build/rtl/logic_tb.vvp build/rtl/bank_host.vvp
+rtl: build/rtl/channel_host.vvp build/rtl/idle_host.vvp build/rtl/search_host.vvp build/rtl/supply_host.vvp build/rtl/caber_control.vvp build/rtl/logic_tb.vvp build/rtl/bank_read_host.vvp build/rtl/bank_sense_host.vvp
 
 # one host, four sequences: reset held 5 us after the supply ramp, then the search and the
 # channel's cells; P 200k after the search and again after 20 us of idle; the search alone;
@@ -33,10 +33,13 @@ build/rtl/%_host.vvp: benches/channel_host.sv rtl/caber_control.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall $(HOST_$*) -o $@ $^
 
-# two columns restoring code 11, the search's code at tt
-build/rtl/bank_host.vvp: benches/bank_host.sv rtl/caber_control.sv
+# two columns restoring code 11, the search's code at tt: the self-referenced reads, then the senses
+BANK_read := -P bank_host.READS=1
+BANK_sense := -P bank_host.READS=0
+
+build/rtl/bank_%_host.vvp: benches/bank_host.sv rtl/caber_control.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -P bank_host.TRIM_IN=11 -o $@ $^
+	iverilog -g2012 -Wall -P bank_host.TRIM_IN=11 $(BANK_$*) -o $@ $^
 
 build/rtl/caber_control.vvp: rtl/caber_control.sv
 	mkdir -p build/rtl

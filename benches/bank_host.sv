@@ -1,9 +1,12 @@
-// Host of the two-column bank run: the logic, the array's cells and write driver, and the reads a user drives.
+// Host of the two-column bank runs: the logic, the array's cells and write driver, and the reads a user drives.
+// With READS set it runs a self-referenced read of each spread bank, the small bank's at 2 us and the
+// large bank's at 1 us; without, a 1 us and a 4 us sense of nominal cells.
 `timescale 1ns / 1ps
 
 module bank_host #(
     parameter int TRIM_IN     = 11,
-    parameter int WRITE_DELAY = 20
+    parameter int READS       = 1,
+    parameter int WRITE_DELAY = 5
 ) (
     input  logic       clk,
     input  logic [1:0] q,
@@ -37,6 +40,7 @@ module bank_host #(
   logic        start;
   logic [1:0]  length;
   logic        selfref;
+  logic [6:0]  threshold;
   logic        write_p, write_done, write_error, bit_valid;
   logic [1:0]  write_ap, bits;
   logic [17:0] count;
@@ -53,7 +57,7 @@ module bank_host #(
       .start,
       .length,
       .selfref,
-      .threshold (7'd7),
+      .threshold,
       .trim_load (1'b1),
       .trim_in   ({5'(TRIM_IN), 5'(TRIM_IN)}),
       .q,
@@ -126,6 +130,7 @@ module bank_host #(
     start      = 1'b0;
     length     = 2'd0;
     selfref    = 1'b0;
+    threshold  = 7'd0;
     bank       = SMALL;
     step       = POWER_UP;
     hold       = 0;
@@ -152,28 +157,37 @@ module bank_host #(
         $display("ready: trims %0d and %0d, reference counts %0d and %0d, %.2f us", trim[4:0], trim[9:5],
                  count[8:0], count[17:9], $realtime / 1000.0);
         $fflush;
-        bank    <= SMALL;
-        selfref <= 1'b1;
-        length  <= 2'd1;
-        start   <= 1'b1;
-        step    <= READ_SMALL;
+        start <= 1'b1;
+        if (READS != 0) begin
+          bank      <= SMALL;
+          selfref   <= 1'b1;
+          length    <= 2'd1;
+          threshold <= 7'd7;
+          step      <= READ_SMALL;
+        end else begin
+          bank   <= NOMINAL;
+          cycles <= 0;
+          step   <= PLAIN;
+        end
       end
 
+      // the large bank's gap is twice the small bank's, so its read runs at 1 us
       READ_SMALL: if (ready && !ready_seen) begin
         check_read(SMALL);
-        bank  <= LARGE;
-        start <= 1'b1;
-        step  <= READ_LARGE;
+        bank      <= LARGE;
+        length    <= 2'd0;
+        threshold <= 7'd4;
+        start     <= 1'b1;
+        step      <= READ_LARGE;
       end
 
       READ_LARGE: if (ready && !ready_seen) begin
         check_read(LARGE);
-        bank    <= NOMINAL;
-        selfref <= 1'b0;
-        length  <= 2'd0;
-        start   <= 1'b1;
-        cycles  <= 0;
-        step    <= PLAIN;
+        step <= DONE;
+        $display("bit_errors = %0d", bit_errors);
+        $display("cells_changed = %0d", cells_changed);
+        $display("write_errors = %0d", write_errors);
+        $fflush;
       end
 
       // the window covers the counted microsecond of the plain sense
@@ -192,9 +206,6 @@ module bank_host #(
         long_count[0] = count[8:0];
         long_count[1] = count[17:9];
         step <= DONE;
-        $display("bit_errors = %0d", bit_errors);
-        $display("cells_changed = %0d", cells_changed);
-        $display("write_errors = %0d", write_errors);
         $display("count_1us_p200k = %0d", plain_count[0]);
         $display("count_1us_ap260k = %0d", plain_count[1]);
         $display("count_4us_p200k = %0d", long_count[0]);

@@ -344,20 +344,20 @@ about work not yet built, whose plan carries the fix.
      - (plan) The self-referenced read's two senses started from different steps, so a P cell's B - A reached the threshold.
      - serious
      - Sense A gets the same cal-high interval as sense B, 2 us default, threshold from the model's 10,000 cells.
-     - The two-column transistor run and the model's error count, with the modes.
-     - no (modes not built)
+     - Rows ``bank2_bit_errors``, ``bank2_cells_restored`` and ``bank2_write_errors`` on ``bank2_read``, two columns on one bias reading a spread small bank at 2 us and a spread large bank at 1 us on transistors at tt, and the bank model's error counts (``make bank-model``, datasheet, Bank reads).
+     - yes
    * - DC-5
      - (plan) Write-back and restore were single signals while the state is per column.
      - serious
      - write_ap, trim_in and bit per column, bit_valid from the end of sense B, write_error after WRITE_CYCLES.
-     - Logic bench cases for a mixed pattern, a missing write_done and a trim_load with different codes, with the bank.
-     - no (bank not built)
+     - Logic bench cases for a mixed pattern, write_done early, late, never and stuck, and a trim_load with different codes, on a bank of four columns (``make logic-bench``), and the lock-step comparison of one column with the single-channel logic (``make lockstep``).
+     - yes
    * - DC-6
      - (plan) A shared vcm and vdump fail at eight columns.
      - serious
      - A vdump follower and a filtered vcm in each column off the shared tap (``caber_buffers``, design notes, Column buffers).
-     - Rows ``bank_vdump_error`` and ``bank_vcm_ripple`` on ``bias_load``, caber_bias with eight columns' buffers, feedback and comparators, at every corner; the two-column run's vcm ripple, with the bank.
-     - partly (two-column run not built)
+     - Rows ``bank_vdump_error`` and ``bank_vcm_ripple`` on ``bias_load``, caber_bias with eight columns' buffers, feedback and comparators, at every corner, and ``bank2_vcm_ripple`` on ``bank2_sense``, two columns on one bias at tt.
+     - yes
    * - DC-7
      - (plan) The first draft of the bank runs took CI past 30 minutes.
      - serious

@@ -1,5 +1,6 @@
-caber-read bank of two columns on one bias: restored codes, self-referenced reads, a 1 us and a 4 us sense
-* The logic, the array's cells and its write driver run in Icarus through d_cosim.
+* caber-read bank of two columns on one bias, from the operating point with restored codes.
+* The logic, the array's cells and its write driver run in Icarus through d_cosim; the deck that
+* includes this names the compiled host for its sequence.
 
 .include ../spice/caber_channel.spice
 
@@ -40,9 +41,7 @@ Cbitline1 bl1 0 1p
 Bwrite0 bl0 0 I = (v(bl0) - 0.6) / 1k * v(writing0) / {vdd}
 Bwrite1 bl1 0 I = (v(bl1) - 0.6) / 1k * v(writing1) / {vdd}
 
-* logic, array and the user's reads
-* One threshold at vdd/2 in the bridges, as in the channel harness.
-.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bank_host.vvp"]
+* logic, array and the user's reads, one threshold at vdd/2 in the bridges, as in the channel harness.
 ain [clk q1 q0] [clk_d q1_d q0_d] to_logic
 .model to_logic adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=20p fall_delay=20p)
 ahost [clk_d q1_d q0_d] [cal_d rst_int_d trim9_d trim8_d trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d
@@ -71,33 +70,3 @@ Rtrim9 trim9_drive trim9 1k
 * logic input load on q
 Cq0_load q0 0 2f
 Cq1_load q1 0 2f
-
-.control
-save ready window rst_int v(vdd) i(vdd) bl0 bl1 xcolumn0.vcm xcolumn1.vcm
-tran 1n 20.8u 0 1n
-
-* the host prints bit_errors, cells_changed, write_errors and the 1 us and 4 us counts itself
-* vcm ripple and power over the counted microsecond of the 1 us sense
-let supply = v(vdd)[length(time) - 1]
-let half = supply / 2
-meas tran window_from when v(window)=$&half rise=1
-meas tran window_to when v(window)=$&half fall=1
-meas tran vcm0_pp pp xcolumn0.vcm from=$&window_from to=$&window_to
-meas tran vcm1_pp pp xcolumn1.vcm from=$&window_from to=$&window_to
-let vcm_ripple = vcm0_pp
-if vcm1_pp > vcm_ripple
-  let vcm_ripple = vcm1_pp
-end
-let vcm_ripple_mv = vcm_ripple * 1e3
-echo "vcm_ripple_mv = $&vcm_ripple_mv"
-meas tran supply_current avg i(vdd) from=$&window_from to=$&window_to
-let power = -supply_current * supply * 1e6
-echo "power_uw = $&power"
-
-* bitline excursion of each write, which int1 must never see
-meas tran bl0_high max v(bl0)
-echo "write_bitline_v = $&bl0_high"
-
-rusage trantime
-.endc
-.end
