@@ -9,8 +9,10 @@ mkdir -p "$work"
 export FLOW_PROJECT="$project"
 export WORK_HOME="$work"
 export TMPDIR=/tmp
+# signoff runs this as one job with OMP_NUM_THREADS=1, under which nproc gives 1, and the detailed
+# router on one thread held the end of CI for 15 minutes; four threads share the machine instead
 make -C "$FLOW_HOME" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$project/flow/config.mk" \
-  NUM_CORES="${NUM_CORES:-$(nproc)}" > "$work/flow.log" 2>&1 || { tail -30 "$work/flow.log"; exit 1; }
+  NUM_CORES="${NUM_CORES:-4}" > "$work/flow.log" 2>&1 || { tail -30 "$work/flow.log"; exit 1; }
 
 results="$work/results/sky130hd/caber_control/base"
 logs="$work/logs/sky130hd/caber_control/base"
