@@ -121,8 +121,16 @@ The source column says what was simulated:
   from block runs at the corner on the same netlists.
 - S: the comparator alone, a schematic (it is not drawn).
 
-Every figure comes from one sign-off run, ``.ci/run`` on a clean clone of commit 3666e43
-with an empty HOME (``signoff run`` on ``signoff/caber_read.toml``).
+The tables below come from one sign-off run, ``.ci/run`` on a clean clone with an empty HOME
+of an earlier state of the design (commit 3666e43, which did not land in this history),
+before the column buffers left the bias. The CI run at commit 6c1cdd4, with the column
+buffers, read within a count or a few tenths of these: sep_small 7 to 9, sep_large 15 to 18,
+ref_count and power_up_reference 73 to 75, power 222.6 uW at tt, vcm_ripple 0.054 to 0.093
+mV, ispan_startup 4.91 us at ss_cold, reset_recovery 3.2 mV at worst, vcm_range 0.474 to
+0.492, comparator hysteresis -0.034 to 0.080 mV, comparator_offset +3.71 mV at 3 sigma,
+int1_offset sigma 0.700 mV (3 sigma -2.18 and +2.02 mV, open), supply_step_up 75 and
+supply_step_down 74, and the flow at eight columns 0 violations with 0.73 ns setup and
+0.096 ns hold slack.
 
 The row marked open misses its limit and stands in the open list, int1_offset_3sigma with
 three recorded attempts. Stretch rows are printed and gate nothing.
@@ -399,6 +407,38 @@ At length 1 or 2 each sense is 100 or 300 cycles longer. A tracking sense that f
 runs first, as it does before a user sense, and moves every later edge by 160 cycles. With
 the quickest array (p = a = 1) a read with a write-back takes 382 cycles (3.82 us), and
 361 cycles when every cell reads P.
+
+Two columns on transistors
+--------------------------
+
+Two columns on one bias run at tt from the operating point with code 11 restored in both
+(CI run at commit 6c1cdd4, source E). Both restore checks read the reference at 74.
+
+.. csv-table::
+   :header-rows: 1
+
+   run,cells,result
+   "bank2_read, small bank at 2 us, threshold 7","P 250k, AP 240k (185k when P)","B counts 83 and 103, bits P and AP, both cells back in their state"
+   "bank2_read, large bank at 1 us, threshold 4","AP 120k (92.3k when P), P 125k","B counts 89 and 69, bits AP and P, both cells back in their state"
+   "bank2_sense, 1 us","P 200k, AP 260k","49 and 41"
+   "bank2_sense, 4 us","P 200k, AP 260k","195 and 163, a gap of 32 (row: 20 or more)"
+
+No fixed threshold on the count reads both cells of either spread bank, and the
+self-referenced read makes no bit error, leaves every cell in its state and ends with no
+write_error. The write driver pulls a written bitline to 0.54 V, which int1 never sees while
+cal is high. Over the counted microsecond of the 1 us sense the vcm of column 0 moves
+0.082 mV and that of column 1 0.120 mV, which misses the 0.1 mV row (open, design notes,
+CI), and the two columns with the bias draw 427 uW.
+
+A bank of eight columns draws 1622 uW at tt (8 x 203 uW, budget 8 x 250 uW, goal 8 x 150
+uW): 17 uW in the bias and, in each column, 106 uW in the comparator, 49 uW in the buffers,
+31 uW in int1, 11 uW in the feedback and 5 uW in int2. The comparator, feedback, buffer and
+bias figures are means over ``bias_load``'s microsecond at tt with every comparator
+switching, and int1 and int2 come from an operating point with the bitline on the P 200k
+cell (**schematic** bias, buffers and comparator, extracted feedback). On ``bias_load``,
+eight columns' buffers, feedback and comparators on one bias deciding together, the worst
+column's vdump stays within 1.15 to 1.73 mV of its vcm and its vcm moves 0.021 to 0.055 mV over the
+corners (rows: 2 mV and 0.1 mV).
 
 Power, area and layout
 ----------------------

@@ -947,3 +947,28 @@ The model's noise came from the q-low run
    (``loop`` bench, extracted). The INL over 21 levels came out 0.33, 0.36, 0.30 and 0.40
    counts at tt, ss_cold, ff_hot and ss_cold_passives_low, and the least histogram gap 2, 2,
    1 and 2 counts (``model`` bench).
+
+CI
+--
+
+CI went to 35 minutes with the bank's runs
+   The sign-off runs its rows in order, the locked file's first, and each run starts as a
+   core comes free. The two long supply-step runs stood last among our rows and started
+   after every comparator sample, so they ended the run. Our rows now begin with the
+   two-column runs and the supply steps, and the mismatch samples of the channel stop after
+   the small bank (18.8 us against 22.1 us), because their rows read only the search and
+   that bank. A single two-column run of both the reads and the senses went at 84 s of CPU a
+   microsecond, about 29 minutes for its 20.8 us, so it is two runs side by side. The CI run
+   at 09c6294 then took 2123 s with 13,009 s of CPU, and the one at 6c1cdd4 2084 s with 14,438 s. The last 15 minutes were the flow's
+   detailed router on one thread: signoff runs the flow with OMP_NUM_THREADS=1, under which
+   ``nproc`` gives 1, so ``flow/run.sh`` now asks for four threads.
+
+The bank's vcm ripple is 0.12 mV (row bank2_vcm_ripple: 0.1 mV)
+   In ``bank2_sense`` at tt (CI at 09c6294) column 1, sensing AP 260k, shows 0.120 mV and
+   column 0, sensing P 200k, 0.082 mV, where the single channel's row reads 0.066 mV on P
+   200k. A copy of the run that wrote the nodes out showed each column's filtered tap moving
+   0.28 to 0.31 mV peak to peak while the shared tap moves 0.015 mV, so the ripple is the
+   column's own. The vdump follower's gates share the filtered tap with the vcm buffer, and
+   vdump steps at every decision, so about 0.08 mV of vcm's ripple is slower than a clock
+   period and follows that tap. A larger filter capacitor would hold the tap but slows Ispan's
+   start-up, which is 4.91 us at ss_cold against 5 us. The row is open.

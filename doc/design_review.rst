@@ -361,9 +361,9 @@ about work not yet built, whose plan carries the fix.
    * - DC-7
      - (plan) The first draft of the bank runs took CI past 30 minutes.
      - serious
-     - The power-up run folds into the channel run, the I2 fault aims at the short ``loop`` bench, configurations run side by side; the block sweeps run as staircase transients and the block benches start from source stepping (design notes, Bias and Model).
-     - CI's wall and CPU time, printed by ``.ci/run``. The nine extracted channel runs alone hold CI above 30 minutes on this machine (README, CI time).
-     - partly (CI takes about 70 minutes)
+     - The power-up run folds into the channel run, the I2 fault aims at the short ``loop`` bench, configurations run side by side; the block sweeps run as staircase transients and the block benches start from source stepping; mismatch channel runs end after the small bank, the long runs come first among the project's rows, and the two-column runs are split (design notes, Bias, Model and CI).
+     - CI's wall and CPU time, printed by ``.ci/run``: 2084 s and 14,438 s at commit 6c1cdd4 with the bank's runs (README, CI time).
+     - partly (CI takes about 35 minutes)
    * - DC-8
      - (plan) A 1-count limit on the difference of two single senses measured quantisation.
      - serious

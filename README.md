@@ -142,11 +142,27 @@ them stale. The planted fault `search_keeps_wrong_bit` gives 645 bench failures.
 
 The stock OpenROAD flow builds the logic at eight columns (`VERILOG_TOP_PARAMS` in
 `flow/config.mk`), and `flow/run.sh` prints the block's cell area as `area_um2` beside the
-slack. With NUM_CORES=2 it took 13.5 minutes and gave 56,817 um² at 45 % utilization,
-0 routing violations, a worst setup slack of 0.61 ns (ss_n40C_1v60) and a worst hold slack
-of 0.09 ns (ff_n40C_1v95) with the 5 % derate. The flow's worst paths at eight columns ran
-from each column's last count through the search's decisions to the count registers, so
-the neighbour's window and the AP limit are registered ahead of the compare.
+slack. At 35 % utilization the detailed router left 2700 violations after its first pass
+and took 19 CPU-minutes, so the flow now places at 25 % (density 0.45) and routes on four
+threads. The flow's worst paths at eight columns ran from each column's last count through
+the search's decisions to the count registers, so the neighbour's window and the AP limit
+are registered ahead of the compare. In the CI run at commit 6c1cdd4 it gave 0 routing
+violations and a worst setup slack of 0.73 ns and hold slack of 0.096 ns with the 5 %
+derate.
+
+Two transistor runs hold two columns on one bias at tt, from the operating point with both
+codes restored by trim_load (`benches/bank2.spice`, with the logic, the array's cells and
+its write driver in `benches/bank_host.sv`). The array's write driver pulls each bitline it
+writes to 0.6 V through 1 kohm, and the host's cells take their new state as the array
+acknowledges. `bank2_read` reads a small bank at 2 us (threshold 7) and a large bank at
+1 us (threshold 4), whose P resistances spread so that no fixed threshold on the count reads
+both cells of either bank. `bank2_sense` senses a P 200k and an AP 260k cell at 1 us and at
+4 us, and reads each column's vcm ripple and the power over the counted microsecond of the
+1 us sense. The two run side by side in CI, because one run of both went at a pace that
+would have taken about 29 minutes (673 s of CPU for its first 8 us of 20.8 us). In the CI
+run at commit 6c1cdd4 the reads made no bit error and left every cell in its state, the
+4 us sense read 195 and 163 (a gap of 32), and column 1's vcm moved 0.120 mV, which misses
+its 0.1 mV row (open, design notes, CI). The datasheet gives the rest.
 
 ### Model
 
@@ -245,20 +261,15 @@ transients over a staircase of levels (design notes, Bias and Model).
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 3666e43 with an empty HOME took 4213 s of wall time
-and 26,551 s of CPU on this 8-core machine, and ended with SIGNOFF PASS for caber_int1,
-caber_int2 and caber_feedback and SIGNOFF OPEN for caber_read, whose one failing row,
-int1_offset_3sigma, is on the open list. The planted faults took 252 s of it (1086 s at
-fdec754). The aim of 22 minutes, and the 30 minutes of the house rules, are not met. Most of
-the time is the nine extracted channel runs (four corners and five mismatch samples), each
-22.1 us of the whole channel from its supply ramp, which took 1493 to 1970 s of transient
-CPU time each with the machine fully loaded (16,260 s together); the two supply-step runs of
-16.1 us took 948 and 982 s. Block runs no longer weigh:
-the model's sweeps run as staircase transients, the block benches start from source
-stepping and the comparator bench lets its steps grow between clock edges (design notes,
-Bias, Model and Comparator), which took a `loop` bench from about 9 to 4.5 minutes at tt and
-the comparator bench from 286 to 113 s. ngspice's tolerances were not loosened to save
-time, because a 2e-3 relative tolerance moved transistor counts by 3 (design notes, Channel).
+`.ci/run` on a clean clone of commit 6c1cdd4 with an empty HOME took 2084 s of wall time
+and 14,438 s of CPU on this 8-core machine, and ended with SIGNOFF PASS for caber_int1,
+caber_int2 and caber_feedback and SIGNOFF OPEN for caber_read, whose two failing rows,
+int1_offset_3sigma and bank2_vcm_ripple, are on the open list. That is over the 30 minutes
+of the house rules. The mismatch channel runs end after the small bank, the long runs come
+first among the project's rows, the two-column runs run side by side and the flow routes on
+four threads (design notes, CI). The rows of `bias_load` (four runs of about 5 minutes)
+still stand late among the project's rows and ended that run beside the two-column reads,
+so moving them up is the next saving.
 
 ### Earlier runs
 
