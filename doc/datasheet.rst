@@ -434,8 +434,9 @@ A bank of eight columns draws 1622 uW at tt (8 x 203 uW, budget 8 x 250 uW, goal
 uW): 17 uW in the bias and, in each column, 106 uW in the comparator, 49 uW in the buffers,
 31 uW in int1, 11 uW in the feedback and 5 uW in int2. The comparator, feedback, buffer and
 bias figures are means over ``bias_load``'s microsecond at tt with every comparator
-switching, and int1 and int2 come from an operating point with the bitline on the P 200k
-cell (**schematic** bias, buffers and comparator, extracted feedback). On ``bias_load``,
+switching (CI run at commit 6c1cdd4), and int1 and int2 come from one operating point at tt
+with the bitline on the P 200k cell, in a deck that was not kept (**schematic** bias, buffers
+and comparator, extracted int1, int2 and feedback). On ``bias_load``,
 eight columns' buffers, feedback and comparators on one bias deciding together, the worst
 column's vdump stays within 1.15 to 1.73 mV of its vcm and its vcm moves 0.021 to 0.055 mV over the
 corners (rows: 2 mV and 0.1 mV).

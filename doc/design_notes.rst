@@ -959,9 +959,11 @@ CI went to 35 minutes with the bank's runs
    the small bank (18.8 us against 22.1 us), because their rows read only the search and
    that bank. A single two-column run of both the reads and the senses went at 84 s of CPU a
    microsecond, about 29 minutes for its 20.8 us, so it is two runs side by side. The CI run
-   at 09c6294 then took 2123 s with 13,009 s of CPU, and the one at 6c1cdd4 2084 s with 14,438 s. The last 15 minutes were the flow's
+   at 09c6294 then took 2123 s with 13,009 s of CPU, and its last 15 minutes were the flow's
    detailed router on one thread: signoff runs the flow with OMP_NUM_THREADS=1, under which
-   ``nproc`` gives 1, so ``flow/run.sh`` now asks for four threads.
+   ``nproc`` gives 1, so ``flow/run.sh`` now asks for four threads. The CI run at 6c1cdd4,
+   with four, took 2084 s with 14,438 s of CPU, and its end was the four ``bias_load`` runs
+   beside the two-column reads.
 
 The bank's vcm ripple is 0.12 mV (row bank2_vcm_ripple: 0.1 mV)
    In ``bank2_sense`` at tt (CI at 09c6294) column 1, sensing AP 260k, shows 0.120 mV and

@@ -159,7 +159,7 @@ acknowledges. `bank2_read` reads a small bank at 2 us (threshold 7) and a large 
 both cells of either bank. `bank2_sense` senses a P 200k and an AP 260k cell at 1 us and at
 4 us, and reads each column's vcm ripple and the power over the counted microsecond of the
 1 us sense. The two run side by side in CI, because one run of both went at a pace that
-would have taken about 29 minutes (673 s of CPU for its first 8 us of 20.8 us). In the CI
+would have taken about 29 minutes (673 s of CPU for its first 8 us of 20.8 us, in a `signoff sim` run at tt on extracted int1, int2 and feedback). In the CI
 run at commit 6c1cdd4 the reads made no bit error and left every cell in its state, the
 4 us sense read 195 and 163 (a gap of 32), and column 1's vcm moved 0.120 mV, which misses
 its 0.1 mV row (open, design notes, CI). The datasheet gives the rest.
