@@ -451,7 +451,7 @@ The analog channel draws 222 uW from vdd at tt during a sense (163 uW at ss_cold
    :header-rows: 1
 
    block,size (um),area (um\ :sup:`2`),layout
-   caber_int1,306.7 x 133.2,"40,851",``caber_int1_layout.png``
+   caber_int1,291.7 x 130.8,"38,153",``caber_int1_layout.png``
    caber_int2,66.6 x 42.8,"2,847",``caber_int2_layout.png``
    caber_feedback,140.3 x 298.3,"41,856",``caber_feedback_layout.png``
    caber_control,(flow),"7,308","sky130hd, 42 % utilisation"

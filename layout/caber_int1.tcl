@@ -74,18 +74,18 @@ set strings {
     dummy {long vss vss 1}
     srcn  {short tail srcn 2}
     srcp  {short tail srcp 2}
-    ref   {long refsrc vss 10}
-    sinka {long sinksa vss 10}
-    sinkb {long sinksb vss 10}
+    ref   {long refsrc vss 8}
+    sinka {long sinksa vss 8}
+    sinkb {long sinksb vss 8}
     cas   {cas ngate ncas 1}
     mra   {mres vdd msrca 2}
     mrb   {mres vdd msrcb 2}
 }
 
-# The sink strings are common centroid (A B B A five times), flanked by the replica's string and
+# The sink strings are common centroid (A B B A four times), flanked by the replica's string and
 # the pair's source resistors, with a dummy stripe at each end.
-set stripes [list dummy srcn srcn ref ref ref ref ref \
-    {*}[lrepeat 5 sinka sinkb sinkb sinka] ref ref ref ref ref srcp srcp dummy cas mra mrb mrb mra]
+set stripes [list dummy srcn srcn ref ref ref ref \
+    {*}[lrepeat 4 sinka sinkb sinkb sinka] ref ref ref ref srcp srcp dummy cas mra mrb mrb mra]
 
 proc node {string index} {
     global strings

@@ -2,8 +2,8 @@
 # Each block's shortest bench at the crossings of the specification's ranges, one bench a worker.
 set -uo pipefail
 cd "$(dirname "$0")/.."
-benches="int1_ac int2_ac comparator feedback_dc bias_startup reset_recovery model"
-corners="tt_cold tt_hot ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high"
+benches="int1_ac int1_dc int1_step int2_ac comparator feedback_dc bias_startup reset_recovery model"
+corners="tt_cold tt_hot ff_hot_low_supply ss_hot_low_supply ss_cold_passives_low ff_hot_passives_high"
 out=build/crossings
 rm -rf "$out"
 mkdir -p "$out"

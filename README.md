@@ -46,7 +46,7 @@ bias, the column buffers and the comparator are not drawn.
 
 | block | size | area | layout |
 |---|---|---|---|
-| caber_int1 | 306.7 x 133.2 um | 40,851 um² | [picture](doc/caber_int1_layout.png) |
+| caber_int1 | 291.7 x 130.8 um | 38,153 um² | [picture](doc/caber_int1_layout.png) |
 | caber_int2 | 66.6 x 42.8 um | 2,847 um² | [picture](doc/caber_int2_layout.png) |
 | caber_feedback | 140.1 x 298.1 um | 41,856 um² | [picture](doc/caber_feedback_layout.png) |
 
