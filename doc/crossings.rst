@@ -2,15 +2,16 @@ Crossings
 =========
 
 The sign-off corners pair slow transistors with a cold, low supply and fast ones with a
-hot, high supply. The specification's ranges allow other pairings, so each block's shortest
-bench was also run once at five crossings, outside CI. The crossing corners live in
-``records/caber_records.toml``, which includes the project's configuration, and one
-command runs all of them, one bench a worker (about 25 minutes on the extractions)::
+hot, high supply. The specification's ranges allow other pairings, so the block benches
+and the model bench were also run at six crossings, outside CI. The crossing corners live
+in ``records/caber_records.toml``, which includes the project's configuration, and one
+command runs all of them, one bench a worker (about 25 minutes on 8 cores)::
 
     make crossings
 
 It prints every row that each run judged, and leaves each run's output in
-``build/crossings/``.
+``build/crossings/``. The crossing ss_hot_low_supply is also a corner of the caber_int1
+configuration, where CI holds int1_gain on it.
 
 .. list-table::
    :header-rows: 1
@@ -35,6 +36,11 @@ It prints every row that each run judged, and leaves each run's output in
      - 1.62 V
      - 70 C
      - typical
+   * - ss_hot_low_supply
+     - ss
+     - 1.62 V
+     - 70 C
+     - high
    * - ss_cold_passives_low
      - ss
      - 1.62 V
@@ -49,11 +55,12 @@ It prints every row that each run judged, and leaves each run's output in
 Results on the extractions
 --------------------------
 
-These figures are from one run of ``make crossings`` on 2026-12-23 from 09:02 UTC
-(commit 225ea7b), nominal, with int1, int2 and the feedback block extracted and the bias
-and the comparator schematic. Every row that these benches print
-was met. The model bench's stretch rows (INL and histograms) print nothing yet, and
-int1_step, whose row is open at every corner, is not among the benches run here.
+These figures are from one run of ``make crossings`` on 2026-12-25 from 01:49 UTC
+(commit 1f17591), nominal, with int1, int2 and the feedback block extracted and the bias,
+the column buffers and the comparator as schematics. The benches were int1_ac, int1_dc,
+int1_step, int2_ac, comparator, feedback_dc, bias_startup, reset_recovery and model. Every
+row that they print was met at every crossing. Each figure is given with its row's limit in
+parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -62,254 +69,166 @@ int1_step, whose row is open at every corner, is not among the benches run here.
      - tt_cold
      - tt_hot
      - ff_hot_low_supply
+     - ss_hot_low_supply
      - ss_cold_passives_low
      - ff_hot_passives_high
    * - int1 gain, dB (66)
-     - 80.7
-     - 80.2
-     - 78.5
-     - 79.4
-     - 81.2
+     - 67.64
+     - 69.11
+     - 68.35
+     - 67.98
+     - 66.65
+     - 70.28
    * - int1 fu, MHz (1 to 5)
-     - 1.64
-     - 1.66
-     - 1.59
-     - 2.19
-     - 1.27
-   * - int1 phase margin, degrees (60)
-     - 70.7
-     - 74.0
-     - 74.9
-     - 66.7
-     - 75.7
-   * - int1 noise, uV (100)
-     - 64.8
-     - 72.4
-     - 75.0
-     - 57.9
-     - 78.8
-   * - int2 gain, dB (66)
-     - 73.2
-     - 74.1
-     - 73.0
-     - 71.7
-     - 75.5
-   * - int2 fu, MHz (1 to 5)
-     - 3.26
-     - 3.30
-     - 3.07
-     - 3.85
-     - 2.77
-   * - int2 phase margin, degrees (60)
-     - 75.8
-     - 74.9
-     - 75.2
-     - 74.2
-     - 76.2
-   * - comparator hysteresis / delay, mV / ns
-     - 0.077 / 0.47
-     - 0.047 / 0.49
-     - 0.058 / 0.49
-     - 0.048 / 0.72
-     - 0.063 / 0.36
-   * - largest / smallest trim step, %
-     - 2.78 / 1.52
-     - 2.78 / 1.52
-     - 2.78 / 1.53
-     - 2.78 / 1.51
-     - 2.78 / 1.53
-   * - bias settling / Ispan settling, us (5 / 5)
-     - 1.97 / 4.06
-     - 1.99 / 4.17
-     - 2.25 / 4.23
-     - 2.01 / 4.22
-     - 2.54 / 4.34
-   * - vcm / vdd (0.45 to 0.55)
-     - 0.492
-     - 0.489
-     - 0.478
-     - 0.480
-     - 0.496
-   * - reset recovery, mV (5)
-     - 1.80
-     - 1.66
-     - 0.98
-     - 2.03
-     - 1.39
-   * - model: kept code, reference on transistors (72 to 76)
-     - 15, 73
-     - 12, 73
-     - 13, 74
-     - 16, 73
-     - 11, 74
-   * - model: spare codes at 1.5 mV offset (1)
-     - 10
-     - 8
-     - 9
-     - 9
-     - 7
-   * - model: first high decision at 0 mV, ns (400)
-     - 179
-     - 199
-     - 199
-     - 149
-     - 239
-   * - model: fit error / model against transistors, counts (3 / 3)
-     - 1.5 / 1.9
-     - 0.8 / 1.2
-     - 0.4 / 1.8
-     - 1.0 / 2.0
-     - 0.4 / 2.9
-
-Ispan settles within 4.34 us at every crossing. The fit error and the model's agreement
-hold with the least margin at ff_hot_passives_high (2.9 against 3 counts).
-
-First run, on the schematic
----------------------------
-
-All figures in this section are from the schematic, from one run of ``make crossings``
-on 2026-12-23 with the blocks as committed then, nominal (no mismatch samples). Every row
-that these benches print was met except the one marked.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (row)
-     - tt_cold
-     - tt_hot
-     - ff_hot_low_supply
-     - ss_cold_passives_low
-     - ff_hot_passives_high
-   * - int1 gain, dB (66)
-     - 81.9
-     - 81.1
-     - 79.3
-     - 80.6
-     - 82.0
-   * - int1 fu, MHz (1 to 5)
-     - 2.28
-     - 2.36
-     - 2.26
-     - 3.03
-     - 1.79
-   * - int1 phase margin, degrees (60)
-     - 66.5
-     - 69.5
-     - 70.5
-     - **59.6**
-     - 74.9
-   * - int1 noise, uV (100)
-     - 69.9
-     - 78.1
-     - 81.1
-     - 61.9
-     - 85.2
-   * - int2 gain, dB (66)
-     - 71.7
-     - 73.3
-     - 72.1
-     - 70.4
-     - 74.3
-   * - int2 fu, MHz (1 to 5)
-     - 3.36
-     - 3.44
-     - 3.19
-     - 3.97
-     - 2.87
-   * - int2 phase margin, degrees (60)
-     - 79.8
-     - 79.0
-     - 79.1
-     - 78.4
-     - 80.1
-   * - comparator hysteresis / delay, mV / ns
-     - 0.077 / 0.47
-     - 0.047 / 0.49
-     - 0.058 / 0.49
-     - 0.048 / 0.72
-     - 0.063 / 0.36
-   * - largest / smallest trim step, %
-     - 2.78 / 1.52
-     - 2.78 / 1.52
-     - 2.78 / 1.53
-     - 2.78 / 1.51
-     - 2.78 / 1.53
-   * - bias settling / Ispan settling, us (5 / 5)
-     - 1.97 / 3.64
-     - 1.99 / 3.75
-     - 2.25 / 3.56
-     - 1.99 / 3.99
-     - 2.55 / 3.85
-   * - vcm / vdd (0.45 to 0.55)
-     - 0.492
-     - 0.489
-     - 0.478
-     - 0.480
-     - 0.496
-   * - reset recovery, mV (5)
+     - 2.55
+     - 2.65
      - 2.54
-     - 2.58
-     - 1.54
-     - 3.09
-     - 2.49
-   * - model: kept code, reference on transistors
-     - 15, 73
-     - 12, 73
-     - 14, 73
-     - 17, 73
-     - 11, 74
-   * - model: spare codes at 1.5 mV offset (1)
-     - 10
-     - 8
-     - 9
-     - 9
-     - 7
-   * - model: first high decision at 0 mV, ns (400)
-     - 9
-     - 69
-     - 69
-     - 9
-     - 139
-   * - model: fit error / model against transistors, counts (3 / 3)
-     - 0.8 / 2.3
-     - 0.3 / 2.0
-     - 1.1 / 2.7
-     - 0.7 / 1.9
-     - 0.8 / 2.3
-
-int1's phase margin missed its row at ss_cold_passives_low. There gm1 rises with the low
-resistors (24.9 uS) and the MIM falls 11 %, so fu climbed to 3.0 MHz into the lag of the
-fold node, which the passive corners do not move. A smaller tail capacitor (W/L 32/14
-instead of 32/20) lowers fu by about 12 % at every corner and mends it. Rerun on the
-schematic with ``signoff sim`` one condition at a time, nominal:
-
-.. list-table::
-   :header-rows: 1
-
-   * - int1 after the mend
-     - tt_cold
-     - tt_hot
-     - ff_hot_low_supply
-     - ss_cold_passives_low
-     - ff_hot_passives_high
-   * - phase margin, degrees (60)
-     - 69.7
-     - 73.2
+     - 2.17
+     - 3.32
+     - 2.11
+   * - int1 phase margin, degrees (60)
+     - 65.2
+     - 67.9
+     - 67.7
+     - 71.1
+     - 60.9
+     - 71.1
+   * - int1 noise, uV (100)
+     - 70.7
+     - 75.8
+     - 75.5
+     - 80.1
+     - 64.7
+     - 80.5
+   * - int1 fu over gm1/(2 pi C1) (0.85 to 1.15)
+     - 1.03
+     - 1.05
+     - 1.04
+     - 1.06
+     - 1.03
+     - 1.06
+   * - int1 mirror pole over fu (3)
+     - 4.30
+     - 4.14
+     - 4.03
+     - 4.30
+     - 3.93
+     - 4.33
+   * - int1 compression, % (1)
+     - 0.42
+     - 0.24
+     - 0.24
+     - 0.21
+     - 0.36
+     - 0.28
+   * - int1 step error, counts (1)
+     - -0.001
+     - -0.001
+     - -0.001
+     - -0.002
+     - 0.000
+     - -0.003
+   * - int2 gain, dB (66)
+     - 73.0
+     - 74.4
+     - 73.4
      - 74.2
-     - 64.0
-     - 76.3
-   * - fu, MHz (1 to 5)
-     - 2.00
-     - 2.04
+     - 72.0
+     - 75.4
+   * - int2 fu, MHz (1 to 5)
+     - 3.22
+     - 3.36
+     - 3.16
+     - 2.77
+     - 3.90
+     - 2.76
+   * - int2 phase margin, degrees (60)
+     - 75.6
+     - 74.6
+     - 74.9
+     - 75.3
+     - 74.0
+     - 76.1
+   * - comparator hysteresis / kickback / delay, mV / mV / ns (0.2 / 0.1 / 2)
+     - 0.071 / 0.0024 / 0.47
+     - 0.059 / 0.0023 / 0.49
+     - 0.106 / 0.0024 / 0.49
+     - -0.008 / 0.0025 / 0.72
+     - 0.053 / 0.0022 / 0.72
+     - 0.030 / 0.0026 / 0.36
+   * - largest / smallest trim step, % (2.8 / 0.1)
+     - 2.78 / 1.52
+     - 2.78 / 1.52
+     - 2.78 / 1.53
+     - 2.78 / 1.52
+     - 2.78 / 1.51
+     - 2.78 / 1.53
+   * - bias settling / Ispan settling, us (5 / 5)
+     - 1.88 / 4.09
+     - 1.91 / 3.99
+     - 2.13 / 4.09
+     - 2.66 / 4.60
+     - 1.80 / 4.17
+     - 2.00 / 4.37
+   * - vcm / vdd (0.45 to 0.55)
+     - 0.488
+     - 0.484
+     - 0.473
+     - 0.473
+     - 0.474
+     - 0.493
+   * - reset recovery, mV (5)
      - 1.95
-     - 2.71
-     - 1.53
-   * - noise, uV (100)
-     - 64.3
-     - 72.2
-     - 75.1
-     - 57.1
-     - 79.1
+     - 2.57
+     - 2.42
+     - 2.78
+     - 3.73
+     - 1.33
+   * - model: kept code, reference on transistors (72 to 76)
+     - 14 / 73
+     - 8 / 74
+     - 9 / 74
+     - 6 / 73
+     - 11 / 73
+     - 10 / 74
+   * - model: first high decision at 0 mV, ns (400)
+     - 99
+     - 99
+     - 109
+     - 109
+     - 79
+     - 149
+   * - model: fit error / model against transistors, counts (3 / 3)
+     - 0.6 / 1
+     - 0.8 / 1
+     - 0.7 / 2
+     - 1.1 / 2
+     - 1.0 / 2
+     - 0.8 / 2
+   * - model: reversals / rail margin, V (0 / 0.4)
+     - 0 / 0.85
+     - 0 / 0.85
+     - 0 / 0.74
+     - 0 / 0.74
+     - 0 / 0.74
+     - 0 / 0.95
+   * - model: INL, counts (stretch, 0.5)
+     - 0.43
+     - 0.40
+     - 0.33
+     - 0.40
+     - 0.30
+     - 0.44
+   * - model: histograms, counts (1)
+     - 2
+     - 2
+     - 1
+     - 2
+     - 2
+     - 2
 
-The case is kept as a row: ss_cold_passives_low is a corner of the project's own
-configuration, so every row, the channel's included, is held there in CI.
+int1's gain is least at ss_cold_passives_low (66.65 dB), which is also a corner of CI. At
+1.62 V and 70 C it reads 67.98 dB (ss) and 68.35 dB (ff), where v1's cascode keeps about
+0.17 V (design notes, First integrator). int1's phase margin is least at
+ss_cold_passives_low (60.9 degrees), and Ispan settles within 4.60 us at every crossing, the
+latest at ss_hot_low_supply.

@@ -461,6 +461,29 @@ The reset from vss read 5.35 mV at ss_cold (row reset_recovery: 5 mV)
    brought v1 to 0.5 mV but left v2 at 5.33 mV, because v1's faster charge kicked vdump, so
    they stay as they were and the row is open.
 
+Gain 65.4 dB at ss, 1.62 V and 70 C (row int1_gain: 66 dB)
+   The sign-off corners pair the low supply with cold, and the crossings had not been run
+   on the redesigned int1. There it read 65.43 dB extracted at ss with resistors and
+   capacitors high, 65.66 dB at ff with them low and 65.9 dB at tt (``int1_ac``). Each
+   sink's drop over its degeneration is PTAT, and the fold nodes, set from the sink gate by
+   XRcas, climbed with it (foldb 0.52 V at ss_cold, 0.67 V there), while v1 sits at vcm,
+   0.77 V at 1.62 V. v1's NMOS cascode kept 96 mV against a saturation voltage of 62 mV,
+   and its output conductance rose from 0.38 uS at tt to 1.88 uS. A shorter XRcas only
+   moves the fold nodes between the sinks and the cascode, which share the 0.31 V from the
+   sink's source to v1 there: with 65 um the crossing read 66.55 dB and ss_cold 66.52, with
+   55 um 66.73 and 66.16 (schematic). Each sink's string and the replica's are now eight
+   stripes (0.32 V at tt, 0.37 V at 70 C), which lowers the sink sources and the fold nodes
+   by about 80 mV at every corner. The cascode keeps 0.17 V at the crossing, the sinks keep
+   0.104 V over saturation at ss_cold as before, and the gain reads 67.98 dB there
+   extracted and 66.66 dB or more over all 36 crossings of process, supply, temperature and
+   passives on the schematic. The corner ``ss_hot_low_supply`` holds int1_gain in the
+   caber_int1 configuration. On int1_offset_3sigma's 30 samples sigma read 0.726 mV against
+   0.700, and over 200 schematic samples 0.552 mV against 0.622 (the draws after the
+   strings differ); bank2_vcm_ripple read 0.128 mV against 0.120 (``signoff sim`` at commit
+   1f17591 and its parent). The gain at the cold corners is set by the mirror side: a
+   mirror cascode of W/L 8/2 gave 2 dB more at every corner but left the mirror 0.03 V over
+   saturation, and was not kept.
+
 Second integrator
 -----------------
 
@@ -672,16 +695,16 @@ their replica and the native follower, then the input pair, and at the top the P
 mirror, cascodes, replica feed and reset switch in one n-well. The resistor strings stand to
 the right of the rows and reach the lowest and the highest channel. Beyond them stand the
 1 pF MIM and a column of the two source capacitors. The block is
-306.7 um by 133.2 um (40851 um\ :sup:`2` in the caber_int1 configuration's run).
+291.7 um by 130.8 um (38153 um\ :sup:`2` in the caber_int1 configuration's run).
 
 Each side of the pair is two groups of 11 fingers that share their stripes, A B B A between
 dummies, all in one n-well on vdd.
 The sinks and the replica are R A B B A R in units of W = 16 um, the mirror A B B A in
 units of four W = 16 um fingers and its cascodes A B B A in units of half their width, all
-between dummies. The three 798 um resistors are ten stripes of 78.67 um each, the sinks'
+between dummies. The three 638 um resistors are eight stripes of 78.67 um each, the sinks'
 strings in A B B A order between the replica's, the 90 um source resistors two stripes of
 44.37 um, and the mirror's resistors two 0.35 um stripes of 62.5 um a side in A B B A order.
-A stripe carries its own head resistance, so the stripes are shorter than a tenth and the
+A stripe carries its own head resistance, so the stripes are shorter than an eighth and the
 strings keep the single resistor's value within 0.1 %. The tail and its cascode are drawn
 whole, as int2's are. The native follower is ten fingers of W = 10 um with 2 um cleared on
 each side for its thick-oxide diffusion. The schematic is written in the drawn form: the
@@ -689,8 +712,9 @@ units are kit devices with m = mult = n, and the strings are series instances.
 
 ``signoff run signoff/caber_int1.toml`` checks DRC, LVS and the int1_gain row on the
 extracted netlist. The bias, int2 and the feedback block in int1_ac are their schematics.
-int1_ac on the extraction against the schematic, from that configuration's run and
-``signoff sim`` on the schematic on 2026-12-23:
+int1_ac on the extraction against the schematic, from ``signoff sim signoff/caber_int1.toml
+int1_ac`` without and with ``--schematic`` at commit 1f17591 (int2 and the feedback block
+as schematics, so fu reads higher than in the channel's configuration):
 
 .. list-table::
    :header-rows: 1
@@ -700,17 +724,21 @@ int1_ac on the extraction against the schematic, from that configuration's run a
      - fu (MHz)
      - Phase margin (deg)
    * - tt
-     - 80.9 against 80.9
-     - 1.78 against 2.02
-     - 71.3 against 71.6
+     - 68.32 against 68.32
+     - 2.73 against 3.12
+     - 65.0 against 70.2
    * - ss_cold
-     - 80.3 against 80.3
-     - 1.36 against 1.53
-     - 68.7 against 69.5
+     - 66.68 against 66.68
+     - 2.17 against 2.44
+     - 67.3 against 72.4
    * - ff_hot
-     - 80.2 against 80.2
-     - 2.48 against 2.84
-     - 70.6 against 70.5
+     - 70.05 against 70.05
+     - 3.54 against 4.15
+     - 62.2 against 67.5
+   * - ss_hot_low_supply (ss, 1.62 V, 70 C, resistors and capacitors high)
+     - 67.98 against 67.99
+     - 2.28 against 2.58
+     - 69.9 against 75.2
 
 The wiring lowers fu by about 12 %
    The extraction puts 113 fF on v1, 81 fF of it to vss. About 45 fF of that is what Magic
@@ -963,7 +991,8 @@ CI went to 35 minutes with the bank's runs
    detailed router on one thread: signoff runs the flow with OMP_NUM_THREADS=1, under which
    ``nproc`` gives 1, so ``flow/run.sh`` now asks for four threads. The CI run at 6c1cdd4,
    with four, took 2084 s with 14,438 s of CPU, and its end was the four ``bias_load`` runs
-   beside the two-column reads.
+   beside the two-column reads. The CI run at 1f17591 took 2068 s with 14,054 s of
+   CPU.
 
 The bank's vcm ripple is 0.12 mV (row bank2_vcm_ripple: 0.1 mV)
    In ``bank2_sense`` at tt (CI at 09c6294) column 1, sensing AP 260k, shows 0.120 mV and
@@ -973,4 +1002,6 @@ The bank's vcm ripple is 0.12 mV (row bank2_vcm_ripple: 0.1 mV)
    column's own. The vdump follower's gates share the filtered tap with the vcm buffer, and
    vdump steps at every decision, so about 0.08 mV of vcm's ripple is slower than a clock
    period and follows that tap. A larger filter capacitor would hold the tap but slows Ispan's
-   start-up, which is 4.91 us at ss_cold against 5 us. The row is open.
+   start-up, which is 4.91 us at ss_cold against 5 us. With int1's sinks on 0.32 V (First
+   integrator) the CI run at 1f17591 read 0.128 mV in column 1 and 0.110 mV in column 0.
+   The row is open.
