@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Each block's shortest bench at the crossings of the specification's ranges, one bench a worker.
+# The block benches and the model bench at the crossings of the specification's ranges, one bench a worker.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 benches="int1_ac int1_dc int1_step int2_ac comparator feedback_dc bias_startup reset_recovery model"
